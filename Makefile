@@ -3,22 +3,26 @@ SHELL := /bin/bash
 
 CONFIG := signoff/lowmibq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
 SAMPLES ?= 30
 
-.PHONY: demo test unit generated signoff crossings clean
+.PHONY: demo test unit generated layout rules signoff crossings inner_wells clean
 
-demo:
+# nominal ac and func at tt, no mismatch and no temperature ends
+demo: layout
 	mkdir -p build/demo
-	signoff sim $(CONFIG) ac --corner tt | tee build/demo/ac.txt
-	signoff sim $(CONFIG) func --corner tt | tee build/demo/func.txt
+	signoff sim $(CONFIG) ac --corner tt --samples 0 --at temp=27 | tee build/demo/ac.txt
+	signoff sim $(CONFIG) func --corner tt --samples 0 | tee build/demo/func.txt
 	@for figure in f0_hz q_err_pct gain_1k_db; do \
-		grep -ohE "\b$$figure=\S+" build/demo/ac.txt build/demo/func.txt || { echo "no $$figure printed"; exit 1; }; \
+		grep -ohE "\b$$figure=[^,[:space:]]+" build/demo/ac.txt build/demo/func.txt || { echo "no $$figure printed"; exit 1; }; \
 	done
 
 # every step runs, so one failure does not hide the others
 test:
 	@status=0; \
 	$(MAKE) --no-print-directory generated || status=$$?; \
+	$(MAKE) --no-print-directory layout || status=$$?; \
+	$(MAKE) --no-print-directory rules || status=$$?; \
 	$(MAKE) --no-print-directory unit || status=$$?; \
 	$(MAKE) --no-print-directory signoff || status=$$?; \
 	exit $$status
@@ -31,15 +35,38 @@ generated:
 	python3 scripts/gen_c_array.py --out build/generated/c_array.spice
 	diff -u spice/c_array.spice build/generated/c_array.spice
 
-signoff:
-	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/lowmibq_core.py --out build/layout/lowmibq_core.gds | tee build/layout/lowmibq_core.txt
+
+rules: layout
+	$(PYTHON_EXE) scripts/rules.py build/layout/lowmibq_core.gds --top lowmibq_core
+
+# the two configurations run side by side
+signoff: layout
+	@status=0; pids=(); \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff_$$name.log 2>&1 & pids+=($$!); \
+	done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no file)"; fi; \
 	exit $$status
 
-crossings:
-	python3 scripts/crossings.py --samples $(SAMPLES)
+crossings: layout
+	mkdir -p build/crossings
+	signoff sim crossings/lowmibq_crossings.toml ac --samples $(SAMPLES) --out build/crossings/runs | tee build/crossings/summary.txt
+
+# the schematic with and without the stacks' inner well junctions, which the drawn core's
+# extraction keeps none of: ac and tune at every corner, no mismatch
+inner_wells:
+	mkdir -p build/inner_wells
+	for bench in ac tune; do \
+		signoff sim records/inner_wells.toml $$bench --samples 0 --out build/inner_wells/with_$$bench | tee build/inner_wells/with_$$bench.txt; \
+		signoff sim $(CONFIG) $$bench --schematic --samples 0 --out build/inner_wells/without_$$bench | tee build/inner_wells/without_$$bench.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -1,47 +1,12 @@
 lowmibq late: settling of vo when the bias currents arrive 100 ms after the supply
-.include spice/lowmibq_core.spice
-.include spice/lowmibq_open.spice
-.include spice/lowmibq.spice
-.option gmin=1e-18
-* Newton stalls at up to a few hundred uV on the bulk and pseudo-resistor
-* nodes, worst at slow, so reltol and vntol are eased for every analysis
-.option reltol=1e-3 vntol=1e-3
-.param iset=4u
+.include benches/surroundings.spice
 
-* supply ramps up from zero in 10 us
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+* supply and vcm ramp up in 10 us, the bias currents at 100 ms
+.param supply_from=0 bias_from=0 bias_at=100m
 
-* bias currents step up at 100 ms with a 10 us edge
-* the idle point at 99.99 ms shortens the steps before the edge: arriving
-* from 50 us steps, the edge stops the solver (timestep too small)
-iset1 vdd iset1 dc {iset} pwl(0 0 99.99m 0 100m 0 100.01m {iset})
-iset2 vdd iset2 dc {iset} pwl(0 0 99.99m 0 100m 0 100.01m {iset})
-iset3 vdd iset3 dc {iset} pwl(0 0 99.99m 0 100m 0 100.01m {iset})
-iset4 vdd iset4 dc {iset} pwl(0 0 99.99m 0 100m 0 100.01m {iset})
-iref vdd iref dc 1u pwl(0 0 99.99m 0 100m 0 100.01m 1u)
-rset1 vdd iset1 100meg
-rset2 vdd iset2 100meg
-rset3 vdd iset3 100meg
-rset4 vdd iset4 100meg
-rref vdd iref 100meg
-
-* signal ground from its own source, ramping with the supply
-vcmsrc vcmsrc 0 dc {vdd/2} pwl(0 0 10u {vdd/2})
-rcm vcmsrc vcm 1k
-
-* input from a 10k source at vcm
 vin insrc vcm dc 0
-rin insrc vin 10k
 
-* filter and its loads
 xdut vdd 0 vin vcm vo io1 io2 iset1 iset2 iset3 iset4 iref lowmibq
-cload vo 0 2p
-rio1 io1 vcm 10k
-rio2 io2 vcm 10k
-
-.nodeset v(vcm)={vdd/2} v(vo)={vdd/2} v(xdut.xopen.xcore.v1)={vdd/2} v(xdut.xopen.v2)={vdd/2}
-.nodeset v(xdut.xopen.bp1)={vdd/2} v(xdut.xopen.bn1)={vdd/2} v(xdut.xopen.bp2)={vdd/2} v(xdut.xopen.bn2)={vdd/2}
-.nodeset v(xdut.xopen.bp3)={vdd/2} v(xdut.xopen.bn3)={vdd/2} v(xdut.xopen.bp4)={vdd/2} v(xdut.xopen.bn4)={vdd/2}
 
 .control
 * keep gmin and source stepping, but never fall back to a transient op

@@ -1,48 +1,19 @@
 lowmibq loop: phase margin of the output follower's loop
-.include spice/lowmibq_core.spice
-.include spice/lowmibq_open.spice
-.option gmin=1e-18
-* Newton stalls at up to a few hundred uV on the bulk and pseudo-resistor
-* nodes, worst at slow, so reltol and vntol are eased for every analysis
-.option reltol=1e-3 vntol=1e-3
-.param iset=4u
+.include benches/surroundings.spice
 
-* supply, also feeding the bias currents
-vdd vdd 0 {vdd}
-iset1 vdd iset1 {iset}
-iset2 vdd iset2 {iset}
-iset3 vdd iset3 {iset}
-iset4 vdd iset4 {iset}
-iref vdd iref 1u
-rset1 vdd iset1 100meg
-rset2 vdd iset2 100meg
-rset3 vdd iset3 100meg
-rset4 vdd iset4 100meg
-rref vdd iref 100meg
-
-* signal ground from its own source
-vcmsrc vcmsrc 0 {vdd/2}
-rcm vcmsrc vcm 1k
-
-* input from a 10k source at vcm
 vin insrc vcm dc 0
-rin insrc vin 10k
 
-* filter with the output follower's loop brought out, and its loads
-xdut vdd 0 vin vcm vo fb io1 io2 iset1 iset2 iset3 iset4 iref lowmibq_open
-cload vo 0 2p
-rio1 io1 vcm 10k
-rio2 io2 vcm 10k
+* the filter with the follower's loop brought out, one level down as in
+* lowmibq, so the surroundings' nodesets reach it
+.subckt lowmibq_loop vdd vss vin vcm vo fb io1 io2 iset1 iset2 iset3 iset4 iref
+xopen vdd vss vin vcm vo fb io1 io2 iset1 iset2 iset3 iset4 iref lowmibq_open
+.ends lowmibq_loop
+xdut vdd 0 vin vcm vo fb io1 io2 iset1 iset2 iset3 iset4 iref lowmibq_loop
 
 * loop-gain probe from vo to fb: voltage and current injection, both 0 at dc
 * so the operating point is the closed loop's
 vprobe fb vo dc 0 ac 1
 iprobe 0 fb dc 0 ac 0
-
-.nodeset v(vcm)={vdd/2} v(vo)={vdd/2} v(xdut.xcore.v1)={vdd/2} v(xdut.v2)={vdd/2}
-.nodeset v(xdut.bp1)={vdd/2} v(xdut.bn1)={vdd/2} v(xdut.bp2)={vdd/2} v(xdut.bn2)={vdd/2}
-.nodeset v(xdut.bp3)={vdd/2} v(xdut.bn3)={vdd/2} v(xdut.bp4)={vdd/2} v(xdut.bn4)={vdd/2}
-
 
 .control
 * keep gmin and source stepping, but never fall back to a transient op

@@ -24,18 +24,18 @@ xbias vdd 0 vcm iset1 iset2 iset3 iset4 iref vg
 * one input against vcm, outputs held at vcm so i(v...) is the output current
 vin inp vcm dc 0 ac 1
 
-xota vdd 0 inp vcm vcm vcm vcm vcm out bp bn vg vbp1 vbn1 vcn1 vcp1 mibd_ota
+xota vdd 0 vcm inp vcm vcm vcm vcm vcm out bp bn vg vbp1 vbn1 vcn1 vcp1 mibd_ota
 vout out vcm 0
 
-xota2 vdd 0 inp vcm vcm vcm vcm vcm outp outn bp4 bn4 vg vbp4 vbn4 vcn4 vcp4 mibd_ota2
+xota2 vdd 0 vcm inp vcm vcm vcm vcm vcm outp outn bp4 bn4 vg vbp4 vbn4 vcn4 vcp4 mibd_ota2
 voutp outp vcm 0
 voutn outn vcm 0
 
 * well junctions as lowmibq_open places them
-xjp bp 0 nwell_junction w=20u l=15u
-xjn bn 0 nwell_junction w=20u l=15u
-xjp4 bp4 0 nwell_junction w=30u l=20u
-xjn4 bn4 0 nwell_junction w=30u l=20u
+xjp bp 0 nwell_junction area=378.27 perimeter=130.70 wells=5
+xjn bn 0 nwell_junction area=378.27 perimeter=130.70 wells=5
+xjp4 bp4 0 nwell_junction area=756.54 perimeter=261.40 wells=10
+xjn4 bn4 0 nwell_junction area=756.54 perimeter=261.40 wells=10
 
 .nodeset v(bp)={vdd/2} v(bn)={vdd/2} v(bp4)={vdd/2} v(bn4)={vdd/2}
 
@@ -58,9 +58,9 @@ foreach setting 1 4 8
   let gm4 = real(i(voutp))
   let gm4n = real(i(voutn))
 
-  * vds - vdsat of every output-stack device of both OTAs, at the ac's
-  * operating point
-  let margin = vector(24)
+  * vds - vdsat of every output-stack device of the MI-OTA, at the ac's
+  * operating point; the ac bench reads OTA4's in the filter
+  let margin = vector(8)
   let margin[0] = @n.xota.xm5.nsg13_lv_nmos[vds] - @n.xota.xm5.nsg13_lv_nmos[vdss]
   let margin[1] = @n.xota.xm6.nsg13_lv_nmos[vds] - @n.xota.xm6.nsg13_lv_nmos[vdss]
   let margin[2] = @n.xota.xm7.nsg13_lv_nmos[vds] - @n.xota.xm7.nsg13_lv_nmos[vdss]
@@ -69,22 +69,6 @@ foreach setting 1 4 8
   let margin[5] = @n.xota.xm10.nsg13_lv_pmos[vds] - @n.xota.xm10.nsg13_lv_pmos[vdss]
   let margin[6] = @n.xota.xm11.nsg13_lv_pmos[vds] - @n.xota.xm11.nsg13_lv_pmos[vdss]
   let margin[7] = @n.xota.xm12.nsg13_lv_pmos[vds] - @n.xota.xm12.nsg13_lv_pmos[vdss]
-  let margin[8] = @n.xota2.xm5.nsg13_lv_nmos[vds] - @n.xota2.xm5.nsg13_lv_nmos[vdss]
-  let margin[9] = @n.xota2.xm6.nsg13_lv_nmos[vds] - @n.xota2.xm6.nsg13_lv_nmos[vdss]
-  let margin[10] = @n.xota2.xm7.nsg13_lv_nmos[vds] - @n.xota2.xm7.nsg13_lv_nmos[vdss]
-  let margin[11] = @n.xota2.xm8.nsg13_lv_nmos[vds] - @n.xota2.xm8.nsg13_lv_nmos[vdss]
-  let margin[12] = @n.xota2.xm9.nsg13_lv_pmos[vds] - @n.xota2.xm9.nsg13_lv_pmos[vdss]
-  let margin[13] = @n.xota2.xm10.nsg13_lv_pmos[vds] - @n.xota2.xm10.nsg13_lv_pmos[vdss]
-  let margin[14] = @n.xota2.xm11.nsg13_lv_pmos[vds] - @n.xota2.xm11.nsg13_lv_pmos[vdss]
-  let margin[15] = @n.xota2.xm12.nsg13_lv_pmos[vds] - @n.xota2.xm12.nsg13_lv_pmos[vdss]
-  let margin[16] = @n.xota2.xm5c.nsg13_lv_nmos[vds] - @n.xota2.xm5c.nsg13_lv_nmos[vdss]
-  let margin[17] = @n.xota2.xm6c.nsg13_lv_nmos[vds] - @n.xota2.xm6c.nsg13_lv_nmos[vdss]
-  let margin[18] = @n.xota2.xm7c.nsg13_lv_nmos[vds] - @n.xota2.xm7c.nsg13_lv_nmos[vdss]
-  let margin[19] = @n.xota2.xm8c.nsg13_lv_nmos[vds] - @n.xota2.xm8c.nsg13_lv_nmos[vdss]
-  let margin[20] = @n.xota2.xm9c.nsg13_lv_pmos[vds] - @n.xota2.xm9c.nsg13_lv_pmos[vdss]
-  let margin[21] = @n.xota2.xm10c.nsg13_lv_pmos[vds] - @n.xota2.xm10c.nsg13_lv_pmos[vdss]
-  let margin[22] = @n.xota2.xm11c.nsg13_lv_pmos[vds] - @n.xota2.xm11c.nsg13_lv_pmos[vdss]
-  let margin[23] = @n.xota2.xm12c.nsg13_lv_pmos[vds] - @n.xota2.xm12c.nsg13_lv_pmos[vdss]
   let margin_mv = 1000 * vecmin(margin)
 
   if $setting = 1

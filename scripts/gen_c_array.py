@@ -4,18 +4,17 @@
 import argparse
 import pathlib
 
-# unit plate side in um; 35.1 um gives about 1.85 pF at 1.5 fF/um2
-UNIT_UM = 35.1
+# unit plate side in um; 37.0 um gives about 2.05 pF at 1.5 fF/um2
+UNIT_UM = 37.0
 
-# C2 sits 14% below C1/2 to cancel the Q lift of OTA3 and of the finite OTA gain
-C1_UNITS = 28
+# C2 sits 20% below C1/2 to cancel the Q lift of OTA3, whose load carries five
+# divider plates, and of the finite OTA gain
+# 42 units fill a 6 x 7 array, and even counts keep both nets common-centroid
+C1_UNITS = 30
 C2_UNITS = 12
 
-# spare units, both plates on vss, keep the array's edge and trim room
-SPARE_UNITS = 2
-
-# top-plate routing per unit, estimated
-WIRE_FF_PER_UNIT = 2
+# spare units, both plates on vss, for trim room
+SPARE_UNITS = 0
 
 
 def netlist(unit_um, c1_units, c2_units, spare_units):
@@ -31,13 +30,11 @@ def netlist(unit_um, c1_units, c2_units, spare_units):
         for i in range(1, count + 1):
             lines.append(f"xc{name}{i} {net} vss cap_cmim w={side} l={side}")
         lines.append("")
-    lines.append("* spare units")
-    for i in range(1, spare_units + 1):
-        lines.append(f"xcs{i} vss vss cap_cmim w={side} l={side}")
-    lines.append("")
-    lines.append("* top-plate wiring, estimated")
-    lines.append(f"xw1 c1 vss cparasitic c={WIRE_FF_PER_UNIT * c1_units}f")
-    lines.append(f"xw2 c2 vss cparasitic c={WIRE_FF_PER_UNIT * c2_units}f")
+    if spare_units:
+        lines.append("* spare units")
+        for i in range(1, spare_units + 1):
+            lines.append(f"xcs{i} vss vss cap_cmim w={side} l={side}")
+        lines.append("")
     lines.append(".ends c_array")
     return "\n".join(lines) + "\n"
 

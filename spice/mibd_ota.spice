@@ -1,9 +1,9 @@
 * multiple-input bulk-driven OTA, one output, tails at Iset/2
-.subckt mibd_ota vdd vss inp1 inp2 inp3 inn1 inn2 inn3 out bp bn vg vbp vbn vcn vcp
+.subckt mibd_ota vdd vss vcm inp1 inp2 inp3 inn1 inn2 inn3 out bp bn vg vbp vbn vcn vcp
 
 * input dividers
-xdp inp1 inp2 inp3 bp vss mibd_div
-xdn inn1 inn2 inn3 bn vss mibd_div
+xdp inp1 inp2 inp3 vcm bp mibd_div
+xdn inn1 inn2 inn3 vcm bn mibd_div
 
 * tails, Iset/2 each from the tree's pmos diode at equal density
 * 60 um2 in strong inversion, so their mismatch stays near 0.7 percent

@@ -1,14 +1,14 @@
 * multiple-input bulk-driven OTA with two output copies, tails at Iset
-.subckt mibd_ota2 vdd vss inp1 inp2 inp3 inn1 inn2 inn3 outp outn bp bn vg vbp vbn vcn vcp
+.subckt mibd_ota2 vdd vss vcm inp1 inp2 inp3 inn1 inn2 inn3 outp outn bp bn vg vbp vbn vcn vcp
 
 * input dividers, two per bulk
 * each bulk carries twice mibd_ota's device capacitance, so twice the divider
 * keeps the attenuation and gm4 equal to mibd_ota's gm, while the weights
 * and the bulk corner stay as they are
-xdp inp1 inp2 inp3 bp vss mibd_div
-xdp2 inp1 inp2 inp3 bp vss mibd_div
-xdn inn1 inn2 inn3 bn vss mibd_div
-xdn2 inn1 inn2 inn3 bn vss mibd_div
+xdp inp1 inp2 inp3 vcm bp mibd_div
+xdp2 inp1 inp2 inp3 vcm bp mibd_div
+xdn inn1 inn2 inn3 vcm bn mibd_div
+xdn2 inn1 inn2 inn3 vcm bn mibd_div
 
 * tails, Iset each as two units of mibd_ota's tail, so one vbp serves both
 xm3 s1 vbp vdd vdd sg13_lv_pmos w=6u l=10u

@@ -1,21 +1,21 @@
-* n-well to substrate junction of one bulk well, for simulation only
+* n-well to substrate junction of the wells on one net, for simulation only
 * the MOS model has no well junction and the extraction keeps none, so the
-* level above the cell that owns the well places this on the bulk port
-* the cards carry the kit's ddnwpsub values at xd = 0 (well to substrate,
-* area in um2 and edge in um), typed in because the sign-off command takes
-* no ddnwpsub from the kit
+* level above the cell that owns the wells places this on the net's port
+* area (um2) and perimeter (um) are the totals of the net's drawn wells, and
+* wells counts them for the kit's fixed corner term
+* the cards carry the kit's ddnwpsub values at xd = 0 (well to substrate),
+* typed in because the sign-off command takes no ddnwpsub from the kit
 * the kit's series resistances are left out: at these currents they drop
 * nothing, and their inner nodes stalled the solver at slow
-.subckt nwell_junction well sub w=20u l=15u
-.param area_um2={w*l*1e12} edge_um={2*(w+l)*1e6}
+.subckt nwell_junction well sub area=300 perimeter=70 wells=1
 
 * leakage, bottom and edge
-dbottom sub well nwsub_bottom area={area_um2}
-dedge sub well nwsub_edge area={edge_um} pj={edge_um}
+dbottom sub well nwsub_bottom area={area}
+dedge sub well nwsub_edge area={perimeter} pj={perimeter}
 
 * depletion capacitance, bottom and edge, plus the corner term
-dcap sub well nwsub_cap area={area_um2} pj={edge_um}
-dcorner sub well nwsub_corner area=1e-10 pj=14.4
+dcap sub well nwsub_cap area={area} pj={perimeter}
+dcorner sub well nwsub_corner area=1e-10 pj={14.4*wells}
 
 .model nwsub_bottom d tnom=27 level=1 tlevc=0 tlev=2 is=4.052e-18 n=1.01 ik=1.023e-9
 + xti=2.112 bv=94.7 nbv=6 tcv=-422.386e-6 isr=86e-18

@@ -4,12 +4,11 @@
 * seen from either end and its current is an odd function of its drop: a
 * stopband tone across it adds no DC current, where one well on x for both
 * devices made the pair rectify and shift the bulk's DC level
-* the body sees only the pair's own drop: with one well for the whole stack,
-* the devices at the input end took the full input swing as body bias and
-* their conductance bent with the signal
-* 12 um2 a device keeps the spread of the stack's conductance, which sets
-* the DC gain under mismatch, near 3 percent
+* 3 um2 a device: the inner wells' junctions to the substrate turn each
+* stack into an RC line whose shunt near f0 costs Q, so the wells are kept
+* small; the DC gain spread that the smaller area adds stays well inside
+* its limit
 .subckt pseudo_pair x y
-xa y x x y sg13_lv_pmos w=6u l=2u
-xb x y y x sg13_lv_pmos w=6u l=2u
+xa y x x y sg13_lv_pmos w=3u l=1u
+xb x y y x sg13_lv_pmos w=3u l=1u
 .ends pseudo_pair

@@ -2,22 +2,24 @@ import math
 import os
 import pathlib
 import re
-import sys
+import subprocess
 import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
 
-import spicerun  # noqa: E402
-
-UPPER_LEVELS = ["lowmibq", "lowmibq_open", "lowmibq_core"]
+CELLS = ["lowmibq", "lowmibq_open", "lowmibq_core", "mibd_ota", "mibd_ota2", "mibd_div", "pseudo_res", "pseudo_pair",
+         "c_array", "bias_tree", "nwell_junction"]
 TOP = "lowmibq"
 OPEN_INSTANCE = "xopen"
+CORE = "lowmibq_core"
 BULKS = ["bp1", "bn1", "bp2", "bn2", "bp3", "bn3", "bp4", "bn4"]
+DRAWN_BULKS = ["bp1", "bn1", "bp2", "bn2"]
+# OTA3 is the same drawing as OTA1 and OTA2, and OTA4 holds twice its pair and its stacks
+SAME_AS_DRAWN = {"bp3": 1, "bn3": 1, "bp4": 2, "bn4": 2}
 JUNCTION = "nwell_junction"
-PAIR = "pseudo_pair"
-PAIR_OWNER = "pseudo_res"
+SIZES = ("area", "perimeter", "wells")
+SIMULATION_ONLY = {JUNCTION, "cparasitic"}
 REVERSE_BIAS = 0.5
 TOLERANCE = 0.05
 
@@ -104,43 +106,46 @@ def flatten(cells, kit, top):
     """Kit device and junction instances of the top cell, with nets named from the level that owns them."""
     devices, junctions, findings, instances = [], [], [], []
 
-    def walk(cell, prefix, nets, scope):
+    def walk(cell, prefix, nets, scope, under_core):
         for name, nodes, child, params in cells[cell]["instances"]:
             path = prefix + name
             mapped = [nets.get(node, prefix + node) if node not in ("0", "gnd") else "0" for node in nodes]
             instances.append({"path": path, "cell": child, "nodes": mapped, "parent": cell})
+            if under_core and child in SIMULATION_ONLY:
+                findings.append(f"{path}: {child} sits under the drawn core, whose cells hold only kit devices")
             if child in cells and len(mapped) != len(cells[child]["ports"]):
                 findings.append(f"{path}: {len(mapped)} nodes on {child}, which has {len(cells[child]['ports'])} ports")
             elif child == JUNCTION:
                 values = parameters(cells[JUNCTION]["defaults"] | params, scope)
-                if None in (values.get("w"), values.get("l")):
-                    findings.append(f"{path}: w and l of {JUNCTION} do not evaluate to numbers")
+                if any(values.get(size) is None for size in SIZES):
+                    findings.append(f"{path}: {', '.join(SIZES)} of {JUNCTION} do not evaluate to numbers")
                     continue
-                junctions.append({"path": path, "nodes": mapped, "w": values["w"], "l": values["l"], "parent": cell})
+                junctions.append({"path": path, "nodes": mapped, "parent": cell} | {size: values[size] for size in SIZES})
             elif child in cells:
-                walk(child, path + ".", dict(zip(cells[child]["ports"], mapped)), parameters(cells[child]["defaults"] | params, scope))
-            elif child in kit:
+                walk(child, path + ".", dict(zip(cells[child]["ports"], mapped)),
+                     parameters(cells[child]["defaults"] | params, scope), under_core or child == CORE)
+            elif child in kit or child == "cparasitic":
                 devices.append({"path": path, "cell": child, "nodes": mapped})
             else:
                 findings.append(f"{path}: the cell {child} is neither in the netlist nor in the kit")
 
     if top not in cells:
         return devices, junctions, [f"no subcircuit {top}"], instances
-    walk(top, "", {port: port for port in cells[top]["ports"]}, {})
+    walk(top, "", {port: port for port in cells[top]["ports"]}, {}, False)
     return devices, junctions, findings, instances
 
 
 def junction_findings(paths, kit):
     """What is wrong with the bulk junctions of the whole filter's netlist; an empty list when nothing is."""
     cells = read_subcircuits(paths)
-    if JUNCTION not in cells:
-        return [], [f"no subcircuit {JUNCTION}"]
+    missing = [name for name in (JUNCTION, CORE) if name not in cells]
+    if missing:
+        return [], [f"no subcircuit {name}" for name in missing]
     devices, junctions, findings, instances = flatten(cells, kit, TOP)
     bulks = {f"{OPEN_INSTANCE}.{name}": name for name in BULKS}
     bodies = {device["nodes"][3] for device in devices if device["cell"] in ("sg13_lv_pmos", "sg13_lv_nmos")}
     for net, name in bulks.items():
-        # the pair wells' junctions on a bulk net are counted with the pair wells below
-        found = [junction for junction in junctions if junction["nodes"][0] == net and junction["parent"] != PAIR_OWNER]
+        found = [junction for junction in junctions if junction["nodes"][0] == net]
         if len(found) != 1:
             findings.append(f"bulk net {name} carries {len(found)} {JUNCTION} instances, not 1")
         for junction in found:
@@ -151,46 +156,43 @@ def junction_findings(paths, kit):
                 findings.append(f"{junction['path']} on {name} goes to {junction['nodes'][1]}, not vss")
         if net not in bodies:
             findings.append(f"bulk net {name} is the body of no transistor")
-
-    # each device of a pseudo-resistor pair has a well of its own, one on each
-    # port of the pair, and their junctions are placed in the pseudo-resistor,
-    # the level above the pair
-    wells = {}
-    for instance in instances:
-        if instance["cell"] == PAIR:
-            for node in instance["nodes"][:2]:
-                wells[node] = wells.get(node, 0) + 1
-    for net, count in wells.items():
-        found = [junction for junction in junctions if junction["nodes"][0] == net and junction["parent"] == PAIR_OWNER]
-        if len(found) != count:
-            findings.append(f"net {net} holds {count} {PAIR} wells and {len(found)} {JUNCTION} instances")
-        for junction in found:
-            if junction["parent"] != PAIR_OWNER:
-                findings.append(f"{junction['path']} on the {PAIR} well {net} is not placed in {PAIR_OWNER}")
-            if junction["nodes"][1] != "vss":
-                findings.append(f"{junction['path']} on the {PAIR} well {net} goes to {junction['nodes'][1]}, not vss")
     for junction in junctions:
-        if junction["nodes"][0] not in bulks and junction["nodes"][0] not in wells:
-            findings.append(f"{junction['path']} sits on {junction['nodes'][0]}, which is no well net")
+        if junction["nodes"][0] not in bulks:
+            findings.append(f"{junction['path']} sits on {junction['nodes'][0]}, which is no bulk net")
     return junctions, findings
 
 
-def bulk_junctions(junctions):
-    nets = {f"{OPEN_INSTANCE}.{name}" for name in BULKS}
-    return [junction for junction in junctions if junction["nodes"][0] in nets and junction["parent"] != PAIR_OWNER]
+def bulk_sizes(junctions):
+    """{bulk: (area, perimeter, wells)} of the junctions on the bulk nets."""
+    return {junction["nodes"][0].split(".", 1)[1]: tuple(junction[size] for size in SIZES) for junction in junctions}
 
 
 def filter_netlist():
-    return spicerun.library_cells() + [ROOT / "spice" / f"{cell}.spice" for cell in UPPER_LEVELS]
+    return [ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
 
 
-def kit_junction_capacitance(w, l, reverse_bias):
-    """Depletion capacitance of the kit's ddnwpsub at a reverse bias, from its model cards."""
+def drawn_wells(folder):
+    """{bulk: (area, perimeter, wells)} as the core's layout script prints them."""
+    gds = pathlib.Path(folder) / "lowmibq_core.gds"
+    done = subprocess.run([os.environ.get("PYTHON_EXE", "python3"), str(ROOT / "layout" / "lowmibq_core.py"), "--out", str(gds)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise AssertionError(f"the layout script failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    found = {}
+    for name, area, perimeter, wells in re.findall(r"(?m)^well (\w+) area_um2=(\S+) perimeter_um=(\S+) wells=(\d+)\s*$", done.stdout):
+        found[name] = (float(area), float(perimeter), int(wells))
+    return found
+
+
+def kit_junction_capacitance(area, perimeter, wells, reverse_bias):
+    """Depletion capacitance of the kit's ddnwpsub at a reverse bias, from its model cards, for wells
+    of the given total area (um2) and perimeter (um)."""
     library = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "diodes.lib"
     match = re.search(r"(?ims)^\.subckt\s+ddnwpsub\s+(\S+)\s+(\S+)\s*$(.*?)^\.ends", library.read_text())
     if not match:
         raise AssertionError(f"no ddnwpsub subcircuit in {library}")
     well, substrate = match[1].lower(), match[2].lower()
+    given = {"ab": area * 1e-12, "pb": perimeter * 1e-6}
     scope, models, diodes, active = {}, {}, [], [True]
     for line in logical_lines(match[3]):
         words = TOKEN.findall(line)
@@ -198,7 +200,7 @@ def kit_junction_capacitance(w, l, reverse_bias):
         if first == ".params" or first == ".param":
             for word in words[1:]:
                 key, value = word.split("=", 1)
-                scope[key.lower()] = {"w": w, "l": l}.get(key.lower()) or evaluate(value, scope)
+                scope[key.lower()] = given[key.lower()] if key.lower() in given else evaluate(value, scope)
         elif first == ".if":
             active.append(active[-1] and bool(evaluate(line[3:].strip().strip("()"), scope)))
         elif first == ".else":
@@ -222,31 +224,39 @@ def kit_junction_capacitance(w, l, reverse_bias):
                     return evaluate(cards[name], scope)
             return default
 
-        area = evaluate(params.get("area", "1"), scope)
-        perimeter = evaluate(params.get("pj", "0"), scope)
+        # the kit's corner term is fixed for one well
+        count = wells if "corner" in model else 1
+        area_factor = evaluate(params.get("area", "1"), scope)
+        perimeter_factor = evaluate(params.get("pj", "0"), scope)
         vj = card("vj", "pb", default=1.0)
-        total += card("cj", "cjo", "cj0", default=0.0) * area * (1 + reverse_bias / vj) ** -card("mj", "m", default=0.5)
-        total += card("cjsw", "cjp", default=0.0) * perimeter * (1 + reverse_bias / card("php", default=vj)) ** -card("mjsw", default=0.33)
+        total += count * card("cj", "cjo", "cj0", default=0.0) * area_factor * (1 + reverse_bias / vj) ** -card("mj", "m", default=0.5)
+        total += count * card("cjsw", "cjp", default=0.0) * perimeter_factor * (1 + reverse_bias / card("php", default=vj)) ** -card("mjsw", default=0.33)
     return total
 
 
 def measured_capacitances(sizes, folder, cell=JUNCTION):
-    """nwell_junction alone in an ngspice AC run at the reverse bias, tt models, one instance a size."""
-    lines = ["nwell_junction capacitance at reverse bias", spicerun.header("tt", 1.0, 27).rstrip(),
-             f".include {ROOT / 'spice' / 'nwell_junction.spice'}"]
-    for index, (w, l) in enumerate(sizes):
-        lines += [f"vw{index} well{index} 0 dc {REVERSE_BIAS} ac 1", f"xj{index} well{index} 0 {cell} w={w!r} l={l!r}"]
+    """nwell_junction alone in a plain ngspice ac run at the reverse bias, one instance a size.
+
+    Its diode cards are the project's own, so the run needs no kit model library."""
+    lines = ["nwell_junction capacitance at reverse bias", f".include {ROOT / 'spice' / 'nwell_junction.spice'}"]
+    for index, (area, perimeter, wells) in enumerate(sizes):
+        lines += [f"vw{index} well{index} 0 dc {REVERSE_BIAS} ac 1",
+                  f"xj{index} well{index} 0 {cell} area={area!r} perimeter={perimeter!r} wells={wells!r}"]
     lines += [".control", "ac lin 1 1k 1k"]
     for index in range(len(sizes)):
         lines += [f"let cj{index} = abs(imag(i(vw{index}))) / (2 * pi * 1k)", f"print cj{index}"]
     lines += [".endc", ".end"]
     deck = pathlib.Path(folder) / "junction.sp"
     deck.write_text("\n".join(lines) + "\n")
-    found = spicerun.values(spicerun.run(deck, minutes=5))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"(?im)^\s*error", output):
+        raise RuntimeError(f"the junction run failed:\n{output[-2000:]}")
+    found = dict(re.findall(r"(?m)^(cj\d+) = (\S+)", output))
     missing = [index for index in range(len(sizes)) if f"cj{index}" not in found]
     if missing:
-        raise spicerun.RunError(f"the junction run printed no capacitance for {missing}")
-    return [found[f"cj{index}"] for index in range(len(sizes))]
+        raise RuntimeError(f"the junction run printed no capacitance for {missing}")
+    return [float(found[f"cj{index}"]) for index in range(len(sizes))]
 
 
 class BulkJunctions(unittest.TestCase):
@@ -264,17 +274,31 @@ class BulkJunctions(unittest.TestCase):
     def test_every_bulk_carries_one_junction(self):
         junctions, findings = junction_findings(self.paths, self.kit)
         self.assertEqual(findings, [])
-        self.assertEqual(len(bulk_junctions(junctions)), len(BULKS))
+        self.assertEqual(sorted(bulk_sizes(junctions)), sorted(BULKS))
+
+    def test_junctions_hold_the_drawn_wells(self):
+        sizes = bulk_sizes(junction_findings(self.paths, self.kit)[0])
+        with tempfile.TemporaryDirectory() as folder:
+            drawn = drawn_wells(folder)
+        self.assertEqual(sorted(drawn), sorted(DRAWN_BULKS))
+        for bulk in DRAWN_BULKS:
+            with self.subTest(bulk=bulk):
+                area, perimeter, wells = sizes[bulk]
+                self.assertAlmostEqual(area, drawn[bulk][0], delta=0.01)
+                self.assertAlmostEqual(perimeter, drawn[bulk][1], delta=0.01)
+                self.assertEqual(wells, drawn[bulk][2])
+        for bulk, factor in SAME_AS_DRAWN.items():
+            with self.subTest(bulk=bulk):
+                self.assertEqual(sizes[bulk], tuple(factor * value for value in sizes["bp1"]))
 
     def test_junction_capacitance(self):
-        junctions, _ = junction_findings(self.paths, self.kit)
-        self.assertEqual(len(bulk_junctions(junctions)), len(BULKS))
-        sizes = sorted({(junction["w"], junction["l"]) for junction in junctions})
+        sizes = sorted(set(bulk_sizes(junction_findings(self.paths, self.kit)[0]).values()))
+        self.assertGreaterEqual(len(sizes), 2)
         with tempfile.TemporaryDirectory() as folder:
             measured = measured_capacitances(sizes, folder)
-        for (w, l), value in zip(sizes, measured):
-            expected = kit_junction_capacitance(w, l, REVERSE_BIAS)
-            with self.subTest(w=w, l=l):
+        for (area, perimeter, wells), value in zip(sizes, measured):
+            expected = kit_junction_capacitance(area, perimeter, wells, REVERSE_BIAS)
+            with self.subTest(area=area, perimeter=perimeter, wells=wells):
                 self.assertGreater(expected, 0)
                 self.assertLess(abs(value / expected - 1), TOLERANCE, f"{value:.4g} F measured, {expected:.4g} F from the cards")
 
@@ -298,15 +322,7 @@ class BulkJunctions(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             paths = self.copy_with(folder, "lowmibq_open", r"^x\w+\s+bn2\s+vss\s+nwell_junction.*$", "")
             _, findings = junction_findings(paths, self.kit)
-        self.assertIn(f"bulk net bn2 carries 0 {JUNCTION} instances, not 1", findings)
-        self.assertEqual(len(findings), 1)
-
-    def test_removed_pair_junction_is_found(self):
-        with tempfile.TemporaryDirectory() as folder:
-            paths = self.copy_with(folder, PAIR_OWNER, r"^x\w+\s+n3\s+sub\s+nwell_junction.*$", "")
-            _, findings = junction_findings(paths, self.kit)
-        self.assertTrue(findings)
-        self.assertTrue(all("n3 holds 2 pseudo_pair wells and 1" in finding for finding in findings), findings)
+        self.assertEqual(findings, [f"bulk net bn2 carries 0 {JUNCTION} instances, not 1"])
 
     def test_junction_to_wrong_net_is_found(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -319,7 +335,22 @@ class BulkJunctions(unittest.TestCase):
             paths = self.copy_with(folder, "lowmibq_open", r"^x\w+\s+bp1\s+vss\s+nwell_junction.*$", "")
             paths = self.copy_with_paths(folder, paths, "lowmibq_core", r"^\.ends", "xjcore bp1 vss nwell_junction\n.ends")
             _, findings = junction_findings(paths, self.kit)
-        self.assertEqual(findings, ["xopen.xcore.xjcore on bp1 is not placed in lowmibq_open"])
+        self.assertIn("xopen.xcore.xjcore on bp1 is not placed in lowmibq_open", findings)
+        self.assertIn("xopen.xcore.xjcore: nwell_junction sits under the drawn core, whose cells hold only kit devices", findings)
+
+    def test_wire_load_under_core_is_found(self):
+        with tempfile.TemporaryDirectory() as folder:
+            paths = self.copy_with(folder, "mibd_div", r"^\.ends", "xw1 in1 ref cparasitic c=5f\n.ends")
+            _, findings = junction_findings(paths, self.kit)
+        self.assertTrue(findings)
+        self.assertTrue(all("cparasitic sits under the drawn core" in finding for finding in findings), findings)
+
+    def test_inner_well_junction_is_found(self):
+        with tempfile.TemporaryDirectory() as folder:
+            paths = self.copy_with(folder, "pseudo_res", r"^\.ends", "xj1 n1 0 nwell_junction\n.ends")
+            _, findings = junction_findings(paths, self.kit)
+        self.assertTrue(any("n1, which is no bulk net" in finding for finding in findings), findings)
+        self.assertTrue(any("sits under the drawn core" in finding for finding in findings), findings)
 
     def test_missing_level_is_found(self):
         paths = [path for path in self.paths if path.stem != "lowmibq_core"]
@@ -328,13 +359,15 @@ class BulkJunctions(unittest.TestCase):
 
     def test_failed_run_raises(self):
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(spicerun.RunError):
-                measured_capacitances([(20e-6, 15e-6)], folder, cell="nokit_junction")
+            with self.assertRaises(RuntimeError):
+                measured_capacitances([(300.0, 70.0, 1)], folder, cell="nokit_junction")
 
     def test_card_arithmetic(self):
-        # 20 x 15 um well at 0.5 V from the ddnwpsub cards (xd = 0), worked by hand:
+        # one 20 x 15 um well at 0.5 V from the ddnwpsub cards (xd = 0), worked by hand:
         # area 300 um2, perimeter 70 um, corner 14.4 um give 14.78 + 27.98 + 4.56 fF
-        self.assertAlmostEqual(kit_junction_capacitance(20e-6, 15e-6, 0.5) * 1e15, 47.3, delta=0.2)
+        self.assertAlmostEqual(kit_junction_capacitance(300, 70, 1, 0.5) * 1e15, 47.3, delta=0.2)
+        # two such wells: twice each term
+        self.assertAlmostEqual(kit_junction_capacitance(600, 140, 2, 0.5) * 1e15, 94.6, delta=0.4)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ class PowerBench(unittest.TestCase):
         self.assertAlmostEqual(run.figure("p_uw"), 100.0, delta=1e-4)
 
     def test_vcm_load_is_not_counted(self):
-        extra = lambda text: text.replace("rcm vcmsrc vcm 1k\n", "rcm vcmsrc vcm 1k\nrextra vcm 0 1k\n")
+        extra = lambda text: text.replace("\n.control", "\nrextra vcm 0 1k\n\n.control", 1)
         run = standin.run("power", "standin_shaper.spice", {"standin_supply_load": "10k"}, deck=extra)
         self.assertIn("rextra vcm 0 1k", run.decks["tt"])
         self.assertAlmostEqual(run.figure("p_uw"), 100.0, delta=1e-4)

@@ -9,6 +9,9 @@
 .param standin_bulk_shift=0
 .param standin_starve_first=0
 .param standin_starve_last=0
+* integrator 2's gm against integrator 1's: 1 + tilt (iset/1u - pivot)
+.param standin_gm2_tilt=0
+.param standin_gm2_pivot=4
 
 * devices that the ac bench reads vds and vdsat from
 .subckt standin_stack vdd vss starve=0
@@ -73,14 +76,12 @@ r12c c12 vss 1meg
 .ends standin_stack_pair
 
 * both integrators, v1 inside as in the real core
-.subckt standin_core vdd vss u vo v2 vcm bp2 gm
+.subckt standin_core vdd vss u vo v2 vcm bp2 gm gm2
 b1 vss v1 i = v(gm)*(v(u) - v(vo) + standin_offset)
 c1 v1 vss {standin_c1}
-b2 vss v2 i = v(gm)*(v(v1) - v(vo))
+b2 vss v2 i = v(gm2)*(v(v1) - v(vo))
 c2 v2 vss {standin_c2}
-bbp2 bp2 vss v = (v(v1) + 2*v(vcm))/3
-xota1 vdd vss standin_stack starve={standin_starve_first}
-xota2 vdd vss standin_stack
+bbp2 bp2 vss v = (v(v1) + 3*v(vcm))/4
 .ends standin_core
 
 .subckt lowmibq_open vdd vss vin vcm vo fb io1 io2 iset1 iset2 iset3 iset4 iref
@@ -92,23 +93,24 @@ rsink3 iset3 vss 1k
 rsink4 iset4 vss 1k
 rsinkref iref vss 1k
 bgm gm vss v = standin_gm_per_amp*i(vsense) + standin_gm_inverse/i(vsense)
+bgm2 gm2 vss v = v(gm)*(1 + standin_gm2_tilt*(i(vsense)/1u - standin_gm2_pivot))
 
 * input whose dc weight differs from its passband weight (corner near 2 Hz)
 ra vin u 1meg
 rb u vcm {1meg*standin_dc_weight/(1 - standin_dc_weight)}
 ca vin u 100n
 
-xcore vdd vss u vo v2 vcm bp2 gm standin_core
+xcore vdd vss u vo v2 vcm bp2 gm gm2 standin_core
 eout vo vss v2 vss 1
-xota3 vdd vss standin_stack
+xota3 vdd vss standin_stack starve={standin_starve_first}
 xota4 vdd vss standin_stack_pair
 
 * bulks at their divider values, bp1 shifted by a known amount
-bbp1 bp1 vss v = (v(vin) + 2*v(vcm))/3 + standin_bulk_shift
-bbn1 bn1 vss v = (v(vo) + 2*v(vcm))/3
-bbn2 bn2 vss v = (v(vo) + 2*v(vcm))/3
-bbp3 bp3 vss v = (v(v2) + 2*v(vcm))/3
-bbn3 bn3 vss v = (v(fb) + 2*v(vcm))/3
-bbp4 bp4 vss v = (v(vo) + 2*v(vcm))/3
+bbp1 bp1 vss v = (v(vin) + 3*v(vcm))/4 + standin_bulk_shift
+bbn1 bn1 vss v = (v(vo) + 3*v(vcm))/4
+bbn2 bn2 vss v = (v(vo) + 3*v(vcm))/4
+bbp3 bp3 vss v = (v(v2) + 3*v(vcm))/4
+bbn3 bn3 vss v = (v(fb) + 3*v(vcm))/4
+bbp4 bp4 vss v = (v(vo) + 3*v(vcm))/4
 bbn4 bn4 vss v = v(vcm)
 .ends lowmibq_open

@@ -1,4 +1,5 @@
 * stand-in filter for the bench tests: vo = vin + a2 x^2 + a3 x^3 (x = vin - vcm)
+* plus a known share of iset1's pin voltage
 * through a known resistor and capacitor, and a known supply load
 .param standin_a2=0
 .param standin_a3=0
@@ -8,6 +9,7 @@
 .param standin_supply_load=10k
 .param standin_bias_to_vdd=1m
 .param standin_bias_to_vss=1e15
+.param standin_bias_gain=0
 
 .subckt standin_core vcm
 r1 v1 vcm 1meg
@@ -33,6 +35,7 @@ rdownref iref vss {standin_bias_to_vss}
 * shaped copy of the input, then the output resistor and capacitor
 bshape s vss v = v(vin) + standin_a2*(v(vin) - v(vcm))*(v(vin) - v(vcm))
 + + standin_a3*(v(vin) - v(vcm))*(v(vin) - v(vcm))*(v(vin) - v(vcm)) + standin_drift*time
++ + standin_bias_gain*v(iset1, vss)
 rout s vo {standin_r}
 cout vo vss {standin_c}
 
