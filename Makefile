@@ -28,7 +28,7 @@ test:
 	exit $$status
 
 unit:
-	python3 -m unittest discover -s tests -p 'test_*.py' -v
+	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
 
 generated:
 	mkdir -p build/generated

@@ -359,7 +359,7 @@ def make_divider(stack, dummy, column_top, bulk_y, mirrored):
         via(cell, "Metal2", "Metal3", b_x, lane)
         wire(cell, "Metal3", b_x, lane, DIVIDER_BULK_X, lane)
         via(cell, "Metal2", "Metal3", DIVIDER_BULK_X, lane)
-        wire(cell, "Metal2", DIVIDER_BULK_X, bulk_y, DIVIDER_BULK_X, via_y)
+        wire(cell, "Metal2", DIVIDER_BULK_X, min(bulk_y, lane), DIVIDER_BULK_X, max(bulk_y, via_y))
     else:
         wire(cell, "Metal2", DIVIDER_BULK_X, first, DIVIDER_BULK_X, max(bulk_y, via_y))
 
@@ -388,6 +388,16 @@ def make_divider(stack, dummy, column_top, bulk_y, mirrored):
 # MI-OTA: nmos row near the array, the pair wells above it, the pmos row on top,
 # Metal5 rails along the far edge
 RAIL_NETS = ["vdd", "vss", "vg", "vcm"]
+NMOS_ROW = 30.0  # tallest nmos, the 30u cascode finger
+PMOS_ROW = 30.0  # tallest pmos, the 30u cascode finger
+ROW_N = 3.8
+ROW_P = ROW_N + NMOS_ROW + 5.2
+BULK_Y = ROW_P + 5.0
+
+
+def ota_rails():
+    top = ROW_P + 26.5 + PMOS_ROW + 1.1 + 0.7 * 3 + 0.9
+    return {net: top + 3.9 + 3.0 * index for index, net in enumerate(RAIL_NETS)}
 
 
 def ntap_column(cell, x, y, length):
@@ -404,27 +414,29 @@ def make_ota(dividers):
 
     # channels and rows
     ch0 = Channel(cell, 1.0, ["vss", "vbn", "vcn"])
-    row_n = 3.8
-    ch1 = Channel(cell, 20.6, ["f1", "f2", "d1", "out", "vg"])
-    row_p = 25.0
-    ch2 = Channel(cell, 46.0, ["s1", "x", "s2", "p1", "p2", "d1", "out"])
-    row_v = 51.5
-    ch3 = Channel(cell, 67.6, ["vbp", "d1", "vcp", "vdd"])
-    ntap_y = 70.6
-    rail_y = {net: 74.5 + 3.0 * index for index, net in enumerate(RAIL_NETS)}
+    row_n = ROW_N
+    ch1 = Channel(cell, row_n + NMOS_ROW + 0.8, ["f1", "f2", "d1", "out", "vg"])
+    row_p = ROW_P
+    ch2 = Channel(cell, row_p + 21.0, ["s1", "x", "s2", "p1", "p2", "d1", "out"])
+    row_v = row_p + 26.5
+    ch3 = Channel(cell, row_v + PMOS_ROW + 1.1, ["vbp", "d1", "vcp", "vdd"])
+    ntap_y = ch3.y["vdd"] + 0.9
+    rail_y = ota_rails()
 
     # sinks and cascodes, the sinks in one orientation, a ptap column beside every device
-    m7 = Mos(cell, "nmos", 30, 3, 2, -25.1, row_n)  # two fingers, as tall as the sinks
+    # the cascodes are single fingers as in the schematic: the kit's model of a 30u finger
+    # differs from two 15u fingers (narrow-width terms), so the drawn device keeps ng=1
+    m7 = Mos(cell, "nmos", 30, 3, 1, -25.1, row_n)
     m5 = Mos(cell, "nmos", 16, 12, 1, -14.66, row_n)
     m6 = Mos(cell, "nmos", 16, 12, 1, 1.98, row_n)
-    m8 = Mos(cell, "nmos", 30, 3, 2, 17.66, row_n)  # two fingers, as tall as the sinks
-    for x in (-27.1, -16.66, -0.5, 15.66, 26.1):
-        ptap_column(cell, x, row_n, 16)
+    m8 = Mos(cell, "nmos", 30, 3, 1, 17.66, row_n)
+    for x in (-27.1, -16.66, -0.5, 15.66, 24.0):
+        ptap_column(cell, x, row_n, NMOS_ROW)
         via(cell, "Metal1", "Metal2", x + 0.5, row_n + 0.4)
         wire(cell, "Metal2", x + 0.5, row_n + 0.4, x + 0.5, ch0.at("vss", x + 0.5))
         via(cell, "Metal2", "Metal3", x + 0.5, ch0.y["vss"])
-    strip_drops(m7, ch1, ["f1", "d1", "f1"])
-    strip_drops(m8, ch1, ["f2", "out", "f2"])
+    strip_drops(m7, ch1, ["f1", "d1"])
+    strip_drops(m8, ch1, ["f2", "out"])
     strip_drops(m5, ch1, [None, "f1"])
     strip_drops(m6, ch1, [None, "f2"])
     strip_drops(m5, ch0, ["vss", None])
@@ -452,22 +464,23 @@ def make_ota(dividers):
     for net, tap_x, x1, x2 in (("bp", -17.02, -17.4, -1.59), ("bn", 16.02, 1.59, 17.4)):
         ntap_column(cell, tap_x, row_p, 20)
         rect(cell, "NWell", x1, row_p - 0.31, x2, well_top)
-        via(cell, "Metal1", "Metal2", tap_x + 0.5, 30.0)
-        pins[net] = (tap_x + 0.5, 30.0)
+        via(cell, "Metal1", "Metal2", tap_x + 0.5, BULK_Y)
+        pins[net] = (tap_x + 0.5, BULK_Y)
 
     # tails, loads and pmos cascodes in one vdd well
-    m9 = Mos(cell, "pmos", 30, 3, 2, -31.8, row_v)  # two fingers keep the row near 15 um
-    m11 = Mos(cell, "pmos", 18, 5, 2, -23.74, row_v)  # two fingers, p1 between vdd strips
+    # single fingers as in the schematic (see the cascodes above)
+    m9 = Mos(cell, "pmos", 30, 3, 1, -31.8, row_v)
+    m11 = Mos(cell, "pmos", 18, 5, 1, -23.74, row_v)
     m3 = Mos(cell, "pmos", 6, 10, 1, -11.28, row_v)
     m4 = Mos(cell, "pmos", 6, 10, 1, 0.6, row_v)
-    m12 = Mos(cell, "pmos", 18, 5, 2, 12.68, row_v)  # drawn as m11, same orientation
-    m10 = Mos(cell, "pmos", 30, 3, 2, 24.74, row_v)
-    strip_drops(m9, ch2, ["p1", "d1", "p1"])
-    strip_drops(m10, ch2, ["p2", "out", "p2"])
-    strip_drops(m11, ch2, [None, "p1", None])
-    strip_drops(m12, ch2, [None, "p2", None])
-    strip_drops(m11, ch3, ["vdd", None, "vdd"])
-    strip_drops(m12, ch3, ["vdd", None, "vdd"])
+    m12 = Mos(cell, "pmos", 18, 5, 1, 12.68, row_v)  # drawn as m11, same orientation
+    m10 = Mos(cell, "pmos", 30, 3, 1, 24.74, row_v)
+    strip_drops(m9, ch2, ["p1", "d1"])
+    strip_drops(m10, ch2, ["p2", "out"])
+    strip_drops(m11, ch2, [None, "p1"])
+    strip_drops(m12, ch2, [None, "p2"])
+    strip_drops(m11, ch3, ["vdd", None])
+    strip_drops(m12, ch3, ["vdd", None])
     strip_drops(m3, ch2, [None, "s1"])
     strip_drops(m4, ch2, [None, "s2"])
     strip_drops(m3, ch3, ["vdd", None])
@@ -479,6 +492,12 @@ def make_ota(dividers):
     gate_drop(m3, "top", ch3, "vbp")
     gate_drop(m4, "top", ch3, "vbp")
     place(cell, pcell("ntap1", w="63u", l="1u"), -31.5, ntap_y)
+    # tie columns in the row's gaps keep every P+ area within 20 um of a tie (LU.a)
+    for x in (-27.0, -15.5, 21.0):  # the middle one shares the riser at -15.0
+        ntap_column(cell, x, row_v, PMOS_ROW)
+        via(cell, "Metal1", "Metal2", x + 0.5, row_v + PMOS_ROW - 0.4)
+        wire(cell, "Metal2", x + 0.5, row_v + PMOS_ROW - 0.4, x + 0.5, ch3.at("vdd", x + 0.5))
+        via(cell, "Metal2", "Metal3", x + 0.5, ch3.y["vdd"])
     for x in (-31.0, -15.0, 0.0, 15.0, 31.0):
         via(cell, "Metal1", "Metal2", x, ntap_y + 0.5)
         wire(cell, "Metal2", x, ntap_y + 0.5, x, ch3.at("vdd", x))
@@ -506,8 +525,8 @@ def make_ota(dividers):
     place(cell, dividers["bp"], -DIVIDER_X, 0.0)
     place(cell, dividers["bn"], DIVIDER_X, 0.0, mirror_x=True)
     bulk_left = -DIVIDER_X + DIVIDER_BULK_X
-    wire(cell, "Metal2", bulk_left, 30.0, pins["bp"][0], 30.0)
-    wire(cell, "Metal2", -bulk_left, 30.0, pins["bn"][0], 30.0)
+    wire(cell, "Metal2", bulk_left, BULK_Y, pins["bp"][0], BULK_Y)
+    wire(cell, "Metal2", -bulk_left, BULK_Y, pins["bn"][0], BULK_Y)
     for net, x in DIVIDER_COLUMNS.items():
         pins["p" + net] = (-DIVIDER_X + x, 0.0)
         pins["n" + net] = (DIVIDER_X - x, 0.0)
@@ -620,7 +639,8 @@ def make_core():
     dummy = make_dummy_stack(stack)
     dividers, stacks = {}, {}
     for net in ("bp", "bn"):
-        dividers[net], stacks[net] = make_divider(stack, dummy, 85.0, 30.0, mirrored=net == "bn")
+        dividers[net], stacks[net] = make_divider(stack, dummy, ota_rails()["vcm"] + 1.5, BULK_Y,
+                                                    mirrored=net == "bn")
     ota, pins, rail_y = make_ota(dividers)
     array = make_array(V1_X, V2_X)
     half_x, half_y = ARRAY_HALF_X, ARRAY_HALF_Y
