@@ -6,15 +6,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 SAMPLES ?= 30
 
-.PHONY: demo test unit generated layout rules signoff crossings inner_wells clean
+.PHONY: demo test unit generated layout rules plot signoff crossings inner_wells divider_weight clean
 
-# nominal ac and func at tt, no mismatch and no temperature ends
+# nominal ac and func at tt with the core extracted, no mismatch and no temperature ends,
+# side by side: the func run's transient (about 150 s) sets the time
 demo: layout
 	mkdir -p build/demo
-	signoff sim $(CONFIG) ac --corner tt --samples 0 --at temp=27 | tee build/demo/ac.txt
-	signoff sim $(CONFIG) func --corner tt --samples 0 | tee build/demo/func.txt
+	signoff sim $(CONFIG) ac func --corner tt --samples 0 --at temp=27 -j 2 --out build/demo/runs | tee build/demo/summary.txt
 	@for figure in f0_hz q_err_pct gain_1k_db; do \
-		grep -ohE "\b$$figure=[^,[:space:]]+" build/demo/ac.txt build/demo/func.txt || { echo "no $$figure printed"; exit 1; }; \
+		grep -ohE "\b$$figure=[^,[:space:]]+" build/demo/summary.txt || { echo "no $$figure printed"; exit 1; }; \
 	done
 
 # every step runs, so one failure does not hide the others
@@ -38,6 +38,10 @@ generated:
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/lowmibq_core.py --out build/layout/lowmibq_core.gds | tee build/layout/lowmibq_core.txt
+
+# the committed picture of the drawn core, doc/img/layout.png
+plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/lowmibq_core.gds --out doc/img/layout.png
 
 rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/layout/lowmibq_core.gds --top lowmibq_core
@@ -66,6 +70,15 @@ inner_wells:
 	for bench in ac tune; do \
 		signoff sim records/inner_wells.toml $$bench --samples 0 --out build/inner_wells/with_$$bench | tee build/inner_wells/with_$$bench.txt; \
 		signoff sim $(CONFIG) $$bench --schematic --samples 0 --out build/inner_wells/without_$$bench | tee build/inner_wells/without_$$bench.txt; \
+	done
+
+# OTA1's divider weight and the filter's Q with the mended divider and with the first cut's,
+# at fast, 70 C and Iset 1 uA and at tt, 70 C, on the schematic
+divider_weight:
+	mkdir -p build/divider_weight
+	for corner in fast_iset1 tt_hot; do \
+		signoff sim records/divider_weight.toml divider --corner $$corner --samples 0 --out build/divider_weight/mended_$$corner | tee build/divider_weight/mended_$$corner.txt; \
+		signoff sim records/divider_weight.toml divider -D divider=records/divider_first_cut.spice --corner $$corner --samples 0 --out build/divider_weight/first_cut_$$corner | tee build/divider_weight/first_cut_$$corner.txt; \
 	done
 
 clean:

@@ -363,7 +363,7 @@ class BulkJunctions(unittest.TestCase):
                 measured_capacitances([(300.0, 70.0, 1)], folder, cell="nokit_junction")
 
     def test_card_arithmetic(self):
-        # one 20 x 15 um well at 0.5 V from the ddnwpsub cards (xd = 0), worked by hand:
+        # one 20 x 15 um well at 0.5 V from the ddnwpsub cards (xd = 0), each term cj * size * (1 + v/pb)^-m:
         # area 300 um2, perimeter 70 um, corner 14.4 um give 14.78 + 27.98 + 4.56 fF
         self.assertAlmostEqual(kit_junction_capacitance(300, 70, 1, 0.5) * 1e15, 47.3, delta=0.2)
         # two such wells: twice each term

@@ -1,7 +1,8 @@
 # Design notes
 
 Each entry is a failure met while designing LOWMIBQ, with its cause and the fix. Figures name the
-bench and corner that gave them; every run is of the schematic.
+bench, the corner and the netlist that gave them: the schematic, or the filter with its core
+drawn and extracted.
 
 ## Bulks pulled below their divider value
 
@@ -131,14 +132,114 @@ the well junction of OTA1's vin pseudo-resistor. Raising the transient iteration
 or 200) did not help; a charge tolerance of 1e-18 C did, and the startup deck now sets it. vo
 then settles in 0.121 ms at slow (signoff sim startup, 2026-12-25).
 
-## Q at the low end of the tuning range
+## Q away from Butterworth at the low end of the tuning range and when hot
 
-`make crossings` (2026-12-25) reads a Q error of +20.8% at ff MOS, 1.1 V, 70 C and Iset 1 uA,
-where f0 is 1514 Hz; at Iset 8 uA the same corner reads -9.5%. At Iset 4 uA the crossings
-read -3.5 to +0.9%, but the sign-off run of 2026-12-25 reads -9.4% at tt and 70 C (against
--2.6% at slow and -3.1% at fast, both at 70 C, and within 0.7% at 0 C), close to the
-specification's 10%; the q_err row samples mismatch at tt and 27 C alone. The cause is not yet
-shown. At 70 C and ff the pseudo-resistor stacks fall to
-about 0.5 GOhm each, and with their well junctions to the substrate each stack is an RC line
-whose corner comes near 1.5 kHz, so the dividers' weights turn complex where f0 sits at the
-lowest Iset. The miss is listed in signoff/pending.
+The first cut's `make crossings` (2026-12-25) read a Q error of +20.8% at ff MOS, 1.1 V, 70 C
+and Iset 1 uA (f0 1514 Hz), and its sign-off run read Q −9.33% mean (3σ down to −10.49%) at tt
+and 70 C. The cause is the divider's weight, which was neither flat nor in phase across the
+pseudo-resistor stacks' corner, and when hot that corner comes within a decade of f0. The bulk
+carries a capacitance of its own (the pair's bulk terminals and the wells on the net) with no
+conductance beside it, so above the corner the plates share the signal with it while below it
+the stacks share it without it, and the junctions of the stacks' inner wells made each stack an
+RC line. The shortest run that shows it is `make divider_weight`: OTA1's bulk against vin in the
+whole filter (schematic), with the first cut's divider (0.5 pF plates, no ground leg, stacks of
+6u/2u pairs with the junctions of their wells) in place of the mended one in all four OTAs, at
+Iset 4 uA unless the row gives another:
+
+| Divider | Corner | Weight at 10 uHz | at 5 kHz | Phase, least and most | f0 | Q error |
+|---|---|---|---|---|---|---|
+| first cut | ff, 1.1 V, 70 C, Iset 1 uA | 0.323 | 0.213 | −12.5 to +3.1° | 1325 Hz | +17.9% |
+| mended | ff, 1.1 V, 70 C, Iset 1 uA | 0.244 | 0.286 | 0 to +4.7° | 1877 Hz | −0.85% |
+| first cut | tt, 70 C | 0.285 | 0.238 | −7.9 to +3.0° | 4073 Hz | −14.1% |
+| mended | tt, 70 C | 0.221 | 0.290 | 0 to +7.9° | 4804 Hz | −1.49% |
+
+The fix, chosen by these runs among the review's three levers: a ground leg, a fourth stack
+from the bulk to vcm with no plate, so that the bulk's own capacitance has a conductance beside
+it; plates of 1 pF in place of 0.5 pF, which halve that capacitance against the divider; and
+pairs of 3u/1u in place of 6u/2u, whose smaller wells shrink the junction at every stack node.
+The weight still changes across the corner, but it no longer lags, and both integrators change
+alike, so Q holds while f0 moves. With the drawn core extracted, the sign-off run of 2026-12-25
+reads Q within −4.11 to −1.46% at Iset 1 and 8 uA at every corner (the project's row
+q_err_tuning), −3.17 to −0.40% (3σ) at 70 C on tt and slow, and −2.87 to +0.14% (3σ) at every
+corner. `make crossings` with the core extracted (2026-12-25) reads −0.63% at ff MOS,
+1.1 V, 70 C and Iset 1 uA, and −2.05 to +0.59% at all ten crossings, and the ac bench's flatness
+print (the largest gain from 100 Hz to 2 kHz against the gain at 100 Hz) reads no rise above
+0.0001 dB there. The stacks' inner wells carry no junction in any netlist, because the drawn
+core's extraction keeps none; `make inner_wells` records what they move (signoff/pending,
+the 'tool:' row inner_well_junctions).
+
+## Cascodes drawn as two fingers
+
+The first sign-off run with the extracted core read THD 1.073% at slow (limit 1%), where the
+schematic read 0.527% (signoff sim thd --schematic, slow). With every extracted wiring
+capacitance removed from a copy of the run, THD still read 0.94%, so the devices differed. The
+operating points of the two runs differed at OTA1's and OTA2's load nodes p1 and p2 (about 56 mV
+lower in the extraction) and at the folding nodes f1 and f2 (16 mV lower). The layout script drew
+the nmos cascodes (30u/3u), the pmos cascodes (30u/3u) and the loads (18u/5u) as two fingers,
+while the schematic has them as one. The kit's lv MOS model is not additive in width: at
+vgs 0.4 V and vds 0.5 V at tt, a 30u/3u nmos carries 101 uA as one finger and 86 uA as two, and
+a 30u/3u pmos at vsg 0.4 V carries 0.80 uA as one finger and 2.71 uA as two (a plain ngspice run
+of the three devices). LVS merges parallel fingers, so it matched. A copy of the schematic with
+the six devices at two fingers reproduced the extraction's p1 (599.7 mV) and f1 (186.1 mV). The
+layout now draws them as single fingers, as the schematic has them, with the rows 30 um tall and
+three n-well tie columns in the pmos row so that every P+ area stays within 20 um of a tie
+(LU.a). The extracted core's thd then reads 0.479% at slow (signoff sim thd, slow).
+
+## Operating points that failed with the extracted core
+
+The first sign-off run with the extracted core lost one mismatch sample of the ac bench at slow
+(sample 28) and the tune bench's step to Iset 2 uA at slow: their operating points failed in
+source stepping. The sign-off options raise itl2 from its default of 50 to 1000, which each of
+the two runs needed (at itl2 = 300 both still failed); the tune bench at slow then ran 426 s.
+
+## Nodesets on an extracted netlist
+
+signoff renames the extracted core's inner nets after their position (well_125_39_...), so no
+deck can name a stack node in a .nodeset, and a .nodeset on a node that is absent, written with
+a {parameter} value, ends the run. The stack nodes' nodesets therefore sit in pseudo_res itself
+(the schematic of OTA3's and OTA4's stacks), and the extracted stacks converge without them.
+
+## Drawn core: rule and LVS failures
+
+The first drawings of the core, made before the sign-off run of the extracted core, met these;
+each place was redrawn until drc and lvs passed:
+- TM1.b (TopMetal1 space) at the corners of the C array's dummy ring, and between a tie's
+  TopMetal1 via pad and the v2 bus.
+- LVS found vcm shorted to a bn net, and the wiring at the short was redrawn.
+- The kit's via_stack PCell stopped with a TypeError when called from the script, so vias are
+  drawn by coordinate (via() in the script).
+- After the taller rows of the single-finger cascodes, LVS left the mirrored bn dividers' bulk
+  open: their Metal2 riser no longer reached the lane that joins the stacks' bulk ends, and now
+  runs from the lane. V2.b flagged a tie column's Via2 0.11 um from another Via2 on the same
+  net; the column moved to share that riser.
+
+## CPU time of the sign-off run
+
+The first cut's sign-off run spent 87% of 325 CPU-minutes in 187 ac runs, each solving three
+operating points with gmin stepping. The ac bench now solves one operating point and one sweep
+from 10 uHz, the stack nodes start from .nodeset values in pseudo_res, and the two configurations
+run side by side. The table is read from the folders of the sign-off run of 2026-12-25 (make
+signoff, 09:23 to 10:07 UTC, extracted core): each run is one ngspice thread, and its time is
+its log's last write less its deck's write. The 8 cores carried up to 8 runs of lowmibq at once,
+the core's configuration beside them and, in the first 15 minutes, up to two runs outside the
+sign-off run, so these are wall times of runs that shared cores, upper bounds on their CPU time.
+
+| Bench | Runs | Minutes, summed | Longest run (s) |
+|---|---|---|---|
+| ac | 157 | 110.4 | 242 |
+| tone | 2 | 47.9 | 1491 (fast) |
+| dr | 1 | 17.2 | 1032 (tt) |
+| late | 3 | 10.5 | 219 |
+| tune | 3 | 9.0 | 257 (slow) |
+| func | 3 | 8.0 | 172 |
+| startup | 3 | 7.8 | 169 |
+| thd | 3 | 7.0 | 147 |
+| loop | 3 | 5.3 | 164 |
+| noise | 3 | 2.3 | 53 |
+| power | 1 | 0.8 | 50 |
+| lowmibq_core's ac | 1 | 0.6 | 37 |
+| all | 183 | 226.8 | |
+
+The run took 44 minutes of wall time. The ac runs came first; the tone run at fast started 18
+minutes in and ran 25 minutes, the last 10 of them alone. The configuration now lists the tone,
+dr, tune and late benches first.
