@@ -241,5 +241,10 @@ sign-off run, so these are wall times of runs that shared cores, upper bounds on
 | all | 183 | 226.8 | |
 
 The run took 44 minutes of wall time. The ac runs came first; the tone run at fast started 18
-minutes in and ran 25 minutes, the last 10 of them alone. The configuration now lists the tone,
-dr, tune and late benches first.
+minutes in and ran 25 minutes, the last 10 of them alone. signoff starts the runs in the order of
+the rows, the locked rows first, so the tone runs of the project's row tone_dcgain follow the ac
+runs whatever the order of the benches in the configuration (a run with the tone bench listed
+first, the clean-clone CI run of 2026-12-25, started the ac runs first all the same). That CI run
+took 45.7 minutes of wall time (.ci/run, 2742 s), against the aim of 30: its sign-off run spent
+16 minutes in the ac runs, then the tone runs at tt and fast (about 23 and 24 minutes) and the
+dr run (17 minutes) set the end. Its figures equal those of the run above, value for value.
