@@ -246,5 +246,5 @@ the rows, the locked rows first, so the tone runs of the project's row tone_dcga
 runs whatever the order of the benches in the configuration (a run with the tone bench listed
 first, the clean-clone CI run of 2026-12-25, started the ac runs first all the same). That CI run
 took 45.7 minutes of wall time (.ci/run, 2742 s), against the aim of 30: its sign-off run spent
-16 minutes in the ac runs, then the tone runs at tt and fast (about 23 and 24 minutes) and the
+16 minutes in the ac runs, then the tone runs at tt and fast (about 24 minutes each) and the
 dr run (17 minutes) set the end. Its figures equal those of the run above, value for value.
