@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 SAMPLES ?= 30
 
-.PHONY: demo test unit generated layout rules plot signoff crossings inner_wells divider_weight clean
+.PHONY: demo test unit generated layout rules plot datasheet_plots model_records signoff crossings inner_wells divider_weight clean
 
 # nominal ac and func at tt with the core extracted, no mismatch and no temperature ends,
 # side by side: the func run's transient (about 150 s) sets the time
@@ -42,6 +42,16 @@ layout:
 # the committed picture of the drawn core, doc/img/layout.png
 plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/lowmibq_core.gds --out doc/img/layout.png
+
+# records on the real-number model with the parameters that the sign-off run's model bench
+# fitted at each corner: THD against amplitude at 1 kHz, f0 over 0 to 70 C and Iset
+model_records:
+	mkdir -p build/records/model
+	$(PYTHON_EXE) scripts/model_records.py build/signoff/lowmibq/spec/model --out build/records/model | tee build/records/model.txt
+
+# the datasheet's plots from the sign-off run's folders and the model's THD record
+datasheet_plots:
+	$(PYTHON_EXE) scripts/plot_datasheet.py build/signoff/lowmibq --thd-csv build/records/model/thd_tt.csv
 
 rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/layout/lowmibq_core.gds --top lowmibq_core

@@ -107,6 +107,11 @@ else
     let flat_db = db(hpeak) - db(h100)
     print f0_hz q_err_pct dcgain_err_db flat_db
   end
+
+  * sweep for the datasheet's plots
+  set wr_singlescale
+  set wr_vecnames
+  wrdata ac_response.txt hmag hphase
 end
 .endc
 .end

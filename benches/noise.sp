@@ -18,5 +18,11 @@ noise v(vo) vin dec 50 9.9763 5k
 setplot noise2
 let vn_mv = 1000*onoise_total
 print vn_mv
+
+* density for the datasheet's plots
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

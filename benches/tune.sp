@@ -61,5 +61,14 @@ if abs($q_1u) < 1e6 and abs($q_8u) < 1e6
   end
   print q_err_iset1_pct q_err_iset8_pct q_err_pct
 end
+
+* f0 at each Iset for the datasheet's plots, in a plot of its own so that
+* its first vector is the scale
+setplot new
+compose iset_ua values 1 2 4 8
+compose f0_hz values $f0_1u $f0_2u $f0_4u $f0_8u
+set wr_singlescale
+set wr_vecnames
+wrdata tune_f0.txt f0_hz
 .endc
 .end

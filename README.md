@@ -8,7 +8,10 @@ pseudo-resistors. The filter runs from one supply of 0.95 to 1.1 V over 0 to 70 
 ground at mid-rail (vcm). Every circuit is hand-written SPICE under spice/, except the C array's
 netlist, which scripts/gen_c_array.py types out; all are simulated with sg13_lv MOS, cap_cmim and
 the kit's n-well junction data. The core (OTA1, OTA2, C1 and C2) is drawn from the kit's PCells
-by layout/lowmibq_core.py, and every sign-off row runs with it extracted.
+by layout/lowmibq_core.py, and every sign-off row runs with it extracted. model/lowmibq.sv is a
+real-number SystemVerilog model of the filter for the chip's top-level simulations, with gm(Iset,
+T) fitted at each corner by the model bench (scripts/model_bench.py); doc/datasheet.md is the
+reference manual.
 
 ## Block diagram
 
@@ -87,8 +90,9 @@ common-centroid C array and OTA2 its mirror image below:
 
 ## Usage
 
-The project needs `signoff` (the sign-off command), ngspice 45 with OSDI, python3 (3.11 or later)
-with the klayout module, make and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+The project needs `signoff` (the sign-off command), ngspice 45 with OSDI, Icarus Verilog (iverilog
+and vvp, with -g2012), python3 (3.11 or later) with the klayout module, make and the IHP SG13G2
+kit under `$PDK_ROOT/ihp-sg13g2`.
 
 ```
 make demo
@@ -115,6 +119,8 @@ signoff/pending, and `SIGNOFF FAIL` that something unlisted failed.
 | `make crossings` | the ac bench at the corner crossings outside CI, with the core extracted, recorded with failures in build/crossings/summary.txt (`SAMPLES=N` sets the mismatch samples of the cold DC gain runs, 30 by default) |
 | `make inner_wells` | the schematic's ac and tune benches at every corner with and without the stacks' inner well junctions |
 | `make divider_weight` | OTA1's divider weight and Q with the mended divider and the first cut's |
+| `make model_records` | on the real-number model, with the parameters fitted in the last sign-off run: THD against amplitude at 1 kHz, f0 over 0 to 70 C at Iset 1, 2, 4 and 8 uA, in build/records/model |
+| `make datasheet_plots` | doc/img/response.png, tuning.png, noise.png and thd.png from the last sign-off run and the model's record |
 | `make clean` | removes build/ |
 
 ## Ports

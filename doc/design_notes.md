@@ -213,6 +213,28 @@ each place was redrawn until drc and lvs passed:
   runs from the lane. V2.b flagged a tie column's Via2 0.11 um from another Via2 on the same
   net; the column moved to share that riser.
 
+## The model bench's measurements
+
+The model takes C1, C2 and the vo node's capacitance from a simulation at the corner, because
+cap_cmim follows the cap corner while the netlist holds only unit sizes. An ac current probe
+did not serve: at 1 MHz, where the OTAs' conductances are small against the capacitances, the
+extracted C array read 2% low through its series resistance, and near f0 with the other nodes
+free the loops through vo swamped the reading. The bench uses ngspice's sp analysis at 2.5, 5
+and 10 kHz, which reads each node with the others held at ac ground, and requires the three
+readings to agree within 2%. vo's own admittance alone moved by 32% from 2.5 to 10 kHz at fast,
+because OTA3's bulk dividers lead by several degrees at 70 C; Im(Y33 + Y32)/ω, which takes in
+OTA3's feedback from vo to v2's port, moves by 0.2%.
+
+The block runs change the temperature with `option temp` inside .control and no reset, since a
+reset brings back the header's .temp; a control loop variable named temp clashes with the option.
+`meas sp` ended ngspice 45 with a segmentation fault, so the filter's f0 comes from an ac analysis
+beside the sp analysis, two operating points of about 30 s each at tt.
+
+The model's f0 is read from its simulated response on a grid of tones about an expected f0. With
+the grid centred on the transistors' f0, the planted fault in OTA2's bias branch moved the
+filter's f0 to about 6.6 kHz while the model stayed near 4.9 kHz, outside the grid, and the bench
+gave no figure. The grid is now centred on the model's own ideal f0, gm over 2π sqrt(C1 C2).
+
 ## CPU time of the sign-off run
 
 The first cut's sign-off run spent 87% of 325 CPU-minutes in 187 ac runs, each solving three
