@@ -37,7 +37,7 @@ Q = sqrt(gm1 C2 / (gm2 C1)). OTA4 gives the transadmittance copies io1 and io2.
 
 ## Results
 
-Limits are the specification's locked rows. Every figure below is from one sign-off run,
+Limits are the specification's locked rows. Every figure below but model_f0 is from one sign-off run,
 `make signoff` of 2026-12-25 at 10:07 UTC (commit "Cascodes and loads of the drawn MI-OTA as
 single fingers"), with the core (OTA1, OTA2, C1 and C2) drawn by layout/lowmibq_core.py and
 extracted, inside a filter whose OTA3, OTA4 and bias tree are the schematic. signoff's own table
@@ -63,7 +63,7 @@ errors, an LVS match and core_f0_typ met (SIGNOFF PASS in the same run).
 | func | 1 kHz tone gain within ±1 dB | −0.42 (fast) to −0.30 dB | every corner |
 | follower_pm | OTA3 loop phase margin at least 60° | 90.0 to 90.2° | every corner |
 | startup | vo settled within 20 mV in at most 100 ms | 0.111 to 0.116 ms | every corner |
-| model_f0 | real-number model f0 within ±3 % of the transistors | not built (signoff/pending) | none |
+| model_f0 | real-number model f0 within ±3 % of the transistors at Iset 4 uA | −1.02 (slow) to −0.55 % (tt) | every corner, in the CI run below |
 | tune_ratio (stretch) | f0 at Iset 8 uA over f0 at Iset 1 uA at least 4 | 4.60 (slow) to 4.71 | every corner |
 | tune_monotonic (stretch) | f0 rises at every Iset step | rises at every step | every corner |
 | dynamic_range (stretch) | at least 40 dB at tt | 52.1 dB | tt |
@@ -72,9 +72,13 @@ errors, an LVS match and core_f0_typ met (SIGNOFF PASS in the same run).
 | late_bias (own row) | vo settled within 20 mV at most 100 ms after late bias | 0 to 0.008 ms | every corner |
 
 The corners are tt (1.0 V, 27 C), slow (ss, 0.95 V, 0 C, wcs passives) and fast (ff, 1.1 V,
-70 C, bcs passives), with the temperature ends that each row names. The verdict of that run is
-SIGNOFF OPEN: the one failing row, model_f0, and the parts not yet built are listed in
-signoff/pending with their reasons. `make crossings` (2026-12-25, core
+70 C, bcs passives), with the temperature ends that each row names. The model_f0 row comes from
+the sign-off run inside the clean-clone CI run of 2026-12-25 at 12:24 UTC (commit "Real-number
+model of the biquad ..."), which gives every other figure above value for value; its verdict
+is SIGNOFF PASS for lowmibq and for lowmibq_core, with both planted circuit faults and the
+layout fault caught; that CI run took 39.2 minutes. signoff/pending holds two 'tool:' rows, the
+output stacks' margin budget at fast and the known-answer test of the model bench's capacitance
+reading, which is not built, each with its reason. `make crossings` (2026-12-25, core
 extracted, 30 mismatch samples for the cold DC gain rows) ran the ac bench at ten corner
 crossings that the configured corners leave out, both pairings of MOS and MIM corners and the
 ends of the tuning range at slow and fast among them. Every ac row is met there: f0 4487 Hz

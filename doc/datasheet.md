@@ -72,7 +72,7 @@ Ports of the subcircuit `lowmibq`, in order.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one sign-off run, `make signoff` of 2026-12-25 at
+Every figure in this section but the model_f0 row comes from one sign-off run, `make signoff` of 2026-12-25 at
 10:07 UTC (commit "Cascodes and loads of the drawn MI-OTA as single fingers"). In each run of it
 the core is the extraction of its drawn layout, while OTA3, OTA4 and the bias tree are the
 schematic, since they have no layout. The Runs column names the run folders under
@@ -107,11 +107,12 @@ minus and plus 3σ of 30 samples.
 | Start-up time | vo within 20 mV of its operating point after a 10 us ramp of supply, vcm and bias, every corner | 0.111 | 0.114 | 0.116 | ms | at most 100 | startup/fast, startup/tt, startup/slow | extracted core |
 | Settling after late bias | iset and iref arrive 100 ms after the supply, vo within 20 mV, every corner | 0 | 0.008 | 0.008 | ms | at most 100 | late/slow, late/tt, late/tt | extracted core |
 | DC gain shift under a stopband tone | vin at vcm + 20 mV with a 100 mV peak, 20 kHz tone, tt and fast | −0.013 | −0.013 | +0.005 | dB | ±2 | tone/tt, tone/tt, tone/fast | extracted core |
-| **model_f0, pending** | real-number model's f0 at Iset 4 uA against the transistors' at the same corner | | | | % | ±3 | **not measured yet** (signoff/pending) | model |
+| Model f0 against the transistors | real-number model's f0 at Iset 4 uA against the transistors' at the same corner, parameters from that corner's block runs | −1.02 | −0.55 | −0.55 | % | ±3 | model/slow, model/tt, model/tt of the CI run | model against extracted core |
 
-Rows marked stretch are the specification's stretch goals. The real-number model
-(model/lowmibq.sv) was not built at the time of the sign-off run above, so the model_f0 row has
-no figure yet. That run's verdict was SIGNOFF OPEN, with model_f0 listed in signoff/pending.
+Rows marked stretch are the specification's stretch goals. The model_f0 row comes from the
+sign-off run inside the clean-clone CI run of 2026-12-25 (12:24 UTC, commit "Real-number model
+of the biquad ..."), whose other figures equal those above value for value. It reads −0.55 % at
+tt, −1.02 % at slow and −0.72 % at fast.
 
 ### f0 against Iset
 
@@ -128,13 +129,11 @@ f0 from its own sweep, so its figures at 4 uA differ from the ac bench's by less
 
 ## Typical characteristics
 
-The plots are drawn by scripts/plot_datasheet.py from the data files that the ac, tune and
-noise benches write into their run folders. The plots below come from `signoff sim` runs of
-2026-12-25 at tt (27 C), slow (0 C) and fast (70 C) with no mismatch and the core extracted, and
-each plot's title names its run folders and netlist. These runs use the decks and netlists of
-the sign-off run above, with the benches' data-file lines added, and print the same figures to
-the last digit. After a sign-off run the plots are redrawn from its folders with
-`python3 scripts/plot_datasheet.py build/signoff/lowmibq --thd-csv FILE`.
+The plots are drawn by scripts/plot_datasheet.py (`make datasheet_plots`) from the data files
+that the ac, tune and noise benches write into their run folders, here those of the sign-off run
+inside the clean-clone CI run of 2026-12-25 (12:24 UTC), whose figures equal those of the table
+above. Each plot's title names its run folders and netlist. The THD plot is drawn from the
+model's record.
 
 ### Magnitude response
 
@@ -157,11 +156,67 @@ reads 4.7 uV/sqrt(Hz) at tt and slow and 6.1 uV/sqrt(Hz) at fast.
 
 ![output noise density at the three corners](img/noise.png)
 
-### THD against input amplitude (pending)
+### THD against input amplitude (model)
 
-**Not drawn yet.** This plot shows THD at 1 kHz against input amplitude from the real-number
-model (model/lowmibq.sv), not from the transistors. It will be doc/img/thd.png, drawn by
-scripts/plot_datasheet.py from the model's table of amplitude_mv and thd_pct.
+THD of vo at 1 kHz against the input's peak amplitude, from the real-number model at tt with the
+parameters that the model bench fitted at tt in the CI run above (`make model_records`, step
+100 ns). The model's distortion comes from the tanh limit of each OTA, whose linear range
+VLIN_V is a parameter left at 0.15 V and not fitted to the transistors. At 150 mV the model reads
+0.25 % at tt, 0.30 % at slow and 0.19 % at fast, where the transistors' thd row reads 0.30 %,
+0.48 % and 0.30 %.
+
+![THD against amplitude, model](img/thd.png)
+
+| Amplitude (mV peak) | 100 | 150 | 200 | 300 |
+|---|---|---|---|---|
+| THD at tt, model (%) | 0.11 | 0.25 | 0.45 | 1.13 |
+| THD at slow, model (%) | 0.13 | 0.30 | 0.55 | 1.37 |
+| THD at fast, model (%) | 0.08 | 0.19 | 0.36 | 0.88 |
+
+### f0 over temperature (model)
+
+f0 from the real-number model over 0 to 70 C, with all four iset pins at one current and each
+corner's fitted parameters (`make model_records`, the same run). Against the transistors the
+model agrees within the model_f0 row at 4 uA, and reads 2.2 to 3.6 % high at 1 and 8 uA (tune
+runs above at each corner's own temperature), because gm(Iset) is fitted as one power law.
+
+| Corner | Temperature (C) | 1 uA (Hz) | 2 uA (Hz) | 4 uA (Hz) | 8 uA (Hz) |
+|---|---|---|---|---|---|
+| tt | 0 | 1805 | 3021 | 5060 | 8483 |
+| tt | 27 | 1747 | 2924 | 4896 | 8205 |
+| tt | 70 | 1668 | 2790 | 4673 | 7832 |
+| slow | 0 | 1646 | 2741 | 4566 | 7612 |
+| slow | 27 | 1582 | 2635 | 4390 | 7318 |
+| slow | 70 | 1497 | 2492 | 4151 | 6919 |
+| fast | 0 | 2032 | 3412 | 5733 | 9646 |
+| fast | 27 | 1964 | 3298 | 5542 | 9321 |
+| fast | 70 | 1872 | 3143 | 5282 | 8883 |
+
+## Real-number model
+
+model/lowmibq.sv models the filter for the chip's top-level simulations, with the ports of
+lowmibq as real values (volts and amperes). Two integrator states on C1 and C2 are driven by
+gm1 (vin − vo) and gm2 (v1 − vo), OTA3 is a follower with its pole gm3/CO, and each OTA's gm
+follows gm(Iset, T) = GM_REF_S (Iset/4 uA)^GM_EXP_ISET (T/T_ref)^GM_EXP_TEMP behind a tanh limit of
+its linear range. The passband gain and the DC offset are parameters, io1 and io2 are the
+copies ±gm4 (vo − vcm), and the integration step is the parameter STEP_NS. Below VDD_MIN_V the
+states rest at vcm. The model bench fits the parameters at each corner from the OTA block runs
+at Iset 1, 2, 4 and 8 uA and the two ends of 0 to 70 C, and measures the capacitances of v1, v2
+and vo in the filter at that corner; each run writes them to model_params.json in its folder.
+
+| Parameter | tt | slow | fast | Unit |
+|---|---|---|---|---|
+| C1_F | 63.21 | 69.44 | 56.98 | pF |
+| C2_F | 25.96 | 28.50 | 23.43 | pF |
+| CO_F | 5.77 | 6.11 | 5.43 | pF |
+| GM_REF_S | 1.2421 | 1.2724 | 1.2081 | uS |
+| TEMP_REF_C | 27 | 0 | 70 | C |
+| GM_EXP_ISET | 0.742 | 0.734 | 0.747 |  |
+| GM_EXP_TEMP | -0.348 | -0.417 | -0.359 |  |
+| GM3_RATIO | 1.0000 | 0.9997 | 1.0000 |  |
+| GM4_RATIO | 0.9999 | 0.9998 | 0.9997 |  |
+| GAIN | 0.9728 | 0.9720 | 0.9599 |  |
+| VOS_V | 1.89 | -0.74 | 4.67 | mV |
 
 ## Integration notes
 

@@ -270,3 +270,6 @@ first, the clean-clone CI run of 2026-12-25, started the ac runs first all the s
 took 45.7 minutes of wall time (.ci/run, 2742 s), against the aim of 30: its sign-off run spent
 16 minutes in the ac runs, then the tone runs at tt and fast (about 24 minutes each) and the
 dr run (17 minutes) set the end. Its figures equal those of the run above, value for value.
+The clean-clone CI run with the model bench (2026-12-25, 12:24 UTC) took 39.2 minutes: the model
+bench ran 94 s at tt, 197 s at slow and 96 s at fast, the tone runs 1071 s at most and the dr
+run 783 s, and the 157 ac runs summed to 101 minutes, all while sharing the 8 cores.
