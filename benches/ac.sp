@@ -28,8 +28,8 @@ let bulk_bp1_err_mv = 1000*(v(xdut.xopen.bp1) - (v(vin) + 3*v(vcm))/4)
 let bulk_bn1_err_mv = 1000*(v(xdut.xopen.bn1) - (v(vo) + 3*v(vcm))/4)
 let bulk_bp2_err_mv = 1000*(v(xdut.xopen.bp2) - (v(xdut.xopen.xcore.v1) + 3*v(vcm))/4)
 let bulk_bn2_err_mv = 1000*(v(xdut.xopen.bn2) - (v(vo) + 3*v(vcm))/4)
-let bulk_bp3_err_mv = 1000*(v(xdut.xopen.bp3) - (v(xdut.xopen.v2) + 3*v(vcm))/4)
-let bulk_bn3_err_mv = 1000*(v(xdut.xopen.bn3) - (v(vo) + 3*v(vcm))/4)
+let bulk_bp3_err_mv = 1000*(v(xdut.xopen.bp3) - (3*v(xdut.xopen.v2) + v(vcm))/4)
+let bulk_bn3_err_mv = 1000*(v(xdut.xopen.bn3) - (3*v(vo) + v(vcm))/4)
 let bulk_bp4_err_mv = 1000*(v(xdut.xopen.bp4) - (v(vo) + 3*v(vcm))/4)
 let bulk_bn4_err_mv = 1000*(v(xdut.xopen.bn4) - v(vcm))
 foreach bulk bp1 bn1 bp2 bn2 bp3 bn3 bp4 bn4

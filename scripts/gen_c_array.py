@@ -5,13 +5,13 @@ import argparse
 import pathlib
 
 # unit plate side in um; 37.0 um gives about 2.05 pF at 1.5 fF/um2
-UNIT_UM = 37.0
+UNIT_UM = 36.4
 
 # C2 sits 20% below C1/2 to cancel the Q lift of OTA3, whose load carries five
 # divider plates, and of the finite OTA gain
 # 42 units fill a 6 x 7 array, and even counts keep both nets common-centroid
-C1_UNITS = 30
-C2_UNITS = 12
+C1_UNITS = 28
+C2_UNITS = 14
 
 # spare units, both plates on vss, for trim room
 SPARE_UNITS = 0

@@ -15,8 +15,8 @@ OPEN_INSTANCE = "xopen"
 CORE = "lowmibq_core"
 BULKS = ["bp1", "bn1", "bp2", "bn2", "bp3", "bn3", "bp4", "bn4"]
 DRAWN_BULKS = ["bp1", "bn1", "bp2", "bn2"]
-# OTA3 is the same drawing as OTA1 and OTA2, and OTA4 holds twice its pair and its stacks
-SAME_AS_DRAWN = {"bp3": 1, "bn3": 1, "bp4": 2, "bn4": 2}
+# OTA3 is two MI-OTAs on the same bulks, and OTA4 holds twice its pair and its stacks
+SAME_AS_DRAWN = {"bp3": 2, "bn3": 2, "bp4": 2, "bn4": 2}
 JUNCTION = "nwell_junction"
 SIZES = ("area", "perimeter", "wells")
 SIMULATION_ONLY = {JUNCTION, "cparasitic"}

@@ -109,8 +109,8 @@ xota4 vdd vss standin_stack_pair
 bbp1 bp1 vss v = (v(vin) + 3*v(vcm))/4 + standin_bulk_shift
 bbn1 bn1 vss v = (v(vo) + 3*v(vcm))/4
 bbn2 bn2 vss v = (v(vo) + 3*v(vcm))/4
-bbp3 bp3 vss v = (v(v2) + 3*v(vcm))/4
-bbn3 bn3 vss v = (v(fb) + 3*v(vcm))/4
+bbp3 bp3 vss v = (3*v(v2) + v(vcm))/4
+bbn3 bn3 vss v = (3*v(fb) + v(vcm))/4
 bbp4 bp4 vss v = (v(vo) + 3*v(vcm))/4
 bbn4 bn4 vss v = v(vcm)
 .ends lowmibq_open
