@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import sys
 import time
@@ -172,10 +173,18 @@ class Mos:
         via(self.cell, "Metal2", "Metal3", x, y_track)
 
 
+def plate_inset(side):
+    # the kit centres the top plate's via grid on the MIM, so the top plate's inset moves
+    # with the side, from -0.06 to 0.57 um
+    plate = pcell("cmim", w=f"{side}u", l=f"{side}u")
+    return plate.dbbox_per_layer(layer("TopMetal1")).left
+
+
 # floorplan: the array sets the width, the OTAs' outer columns land on the side buses
 ARRAY_ROWS = 6
 DUMMY_WIDTH = 4.0
-UNIT_GAP = 1.2
+# the unit gap keeps neighbouring top plates 1.64 um apart (TM1.b) at any side
+UNIT_GAP = max(1.2, math.ceil((1.64 - 2 * plate_inset(gen_c_array.UNIT_UM)) * 100 - 1e-6) / 100)
 RING_GAP = 1.6
 PLANE_MARGIN = 3.5
 ARRAY_COLUMNS = (gen_c_array.C1_UNITS + gen_c_array.C2_UNITS) // ARRAY_ROWS
@@ -423,28 +432,31 @@ def make_ota(dividers):
     ntap_y = ch3.y["vdd"] + 0.9
     rail_y = ota_rails()
 
-    # sinks and cascodes, the sinks in one orientation, a ptap column beside every device
+    # sinks and cascodes, every device in one orientation
     # the cascodes are single fingers as in the schematic: the kit's model of a 30u finger
     # differs from two 15u fingers (narrow-width terms), so the drawn device keeps ng=1
-    m7 = Mos(cell, "nmos", 30, 3, 1, -25.1, row_n)
-    m5 = Mos(cell, "nmos", 16, 12, 1, -14.66, row_n)
-    m6 = Mos(cell, "nmos", 16, 12, 1, 1.98, row_n)
-    m8 = Mos(cell, "nmos", 30, 3, 1, 17.66, row_n)
-    for x in (-27.1, -16.66, -0.5, 15.66, 24.0):
+    # the sinks m5 m6 m6 m5 on the axis, four 16u fingers that the schematic calls ng=2
+    m7 = Mos(cell, "nmos", 30, 3, 1, -60.54, row_n)
+    m8 = Mos(cell, "nmos", 30, 3, 1, 56.86, row_n)
+    sinks = [("f1", Mos(cell, "nmos", 16, 24, 1, -53.86, row_n)),
+             ("f2", Mos(cell, "nmos", 16, 24, 1, -26.18, row_n)),
+             ("f2", Mos(cell, "nmos", 16, 24, 1, 1.5, row_n)),
+             ("f1", Mos(cell, "nmos", 16, 24, 1, 29.18, row_n))]
+    # a tie on each side of every sink finger: the 24.7 um fingers leave no room
+    # for two of them between one pair of ties (LU.b)
+    for x in (-55.86, -28.18, -0.5, 27.18, 54.86):
         ptap_column(cell, x, row_n, NMOS_ROW)
         via(cell, "Metal1", "Metal2", x + 0.5, row_n + 0.4)
         wire(cell, "Metal2", x + 0.5, row_n + 0.4, x + 0.5, ch0.at("vss", x + 0.5))
         via(cell, "Metal2", "Metal3", x + 0.5, ch0.y["vss"])
     strip_drops(m7, ch1, ["f1", "d1"])
     strip_drops(m8, ch1, ["f2", "out"])
-    strip_drops(m5, ch1, [None, "f1"])
-    strip_drops(m6, ch1, [None, "f2"])
-    strip_drops(m5, ch0, ["vss", None])
-    strip_drops(m6, ch0, ["vss", None])
+    for net, sink in sinks:
+        strip_drops(sink, ch1, [None, net])
+        strip_drops(sink, ch0, ["vss", None])
+        gate_drop(sink, "bottom", ch0, "vbn")
     gate_drop(m7, "bottom", ch0, "vcn")
     gate_drop(m8, "bottom", ch0, "vcn")
-    gate_drop(m5, "bottom", ch0, "vbn")
-    gate_drop(m6, "bottom", ch0, "vbn")
 
     # bulk-driven pair and degeneration, each side in its own well
     m1sd = Mos(cell, "pmos", 40, 2.5, 2, -15.02, row_p)
@@ -467,42 +479,45 @@ def make_ota(dividers):
         via(cell, "Metal1", "Metal2", tap_x + 0.5, BULK_Y)
         pins[net] = (tap_x + 0.5, BULK_Y)
 
-    # tails, loads and pmos cascodes in one vdd well
-    # single fingers as in the schematic (see the cascodes above)
-    m9 = Mos(cell, "pmos", 30, 3, 1, -31.8, row_v)
-    m11 = Mos(cell, "pmos", 18, 5, 1, -23.74, row_v)
-    m3 = Mos(cell, "pmos", 6, 10, 1, -11.28, row_v)
-    m4 = Mos(cell, "pmos", 6, 10, 1, 0.6, row_v)
-    m12 = Mos(cell, "pmos", 18, 5, 1, 12.68, row_v)  # drawn as m11, same orientation
-    m10 = Mos(cell, "pmos", 30, 3, 1, 24.74, row_v)
+    # loads, tails and pmos cascodes in one vdd well, every device in one orientation
+    # the loads m11 m12 m12 m11 on the axis, four 18u fingers that the schematic calls ng=2,
+    # the tails beside them and the cascodes (single fingers, as the nmos ones) outside
+    m9 = Mos(cell, "pmos", 30, 3, 1, -45.22, row_v)
+    m3 = Mos(cell, "pmos", 6, 10, 1, -38.14, row_v)
+    m4 = Mos(cell, "pmos", 6, 10, 1, 27.46, row_v)
+    m10 = Mos(cell, "pmos", 30, 3, 1, 41.54, row_v)
+    loads = [("p1", Mos(cell, "pmos", 18, 10, 1, -24.06, row_v)),
+             ("p2", Mos(cell, "pmos", 18, 10, 1, -12.38, row_v)),
+             ("p2", Mos(cell, "pmos", 18, 10, 1, 1.7, row_v)),
+             ("p1", Mos(cell, "pmos", 18, 10, 1, 13.38, row_v))]
     strip_drops(m9, ch2, ["p1", "d1"])
     strip_drops(m10, ch2, ["p2", "out"])
-    strip_drops(m11, ch2, [None, "p1"])
-    strip_drops(m12, ch2, [None, "p2"])
-    strip_drops(m11, ch3, ["vdd", None])
-    strip_drops(m12, ch3, ["vdd", None])
+    for net, load in loads:
+        strip_drops(load, ch2, [None, net])
+        strip_drops(load, ch3, ["vdd", None])
+        gate_drop(load, "top", ch3, "d1")
     strip_drops(m3, ch2, [None, "s1"])
     strip_drops(m4, ch2, [None, "s2"])
     strip_drops(m3, ch3, ["vdd", None])
     strip_drops(m4, ch3, ["vdd", None])
     gate_drop(m9, "top", ch3, "vcp")
     gate_drop(m10, "top", ch3, "vcp")
-    gate_drop(m11, "top", ch3, "d1")
-    gate_drop(m12, "top", ch3, "d1")
     gate_drop(m3, "top", ch3, "vbp")
     gate_drop(m4, "top", ch3, "vbp")
-    place(cell, pcell("ntap1", w="63u", l="1u"), -31.5, ntap_y)
+    place(cell, pcell("ntap1", w="90.44u", l="1u"), -45.22, ntap_y)
     # tie columns in the row's gaps keep every P+ area within 20 um of a tie (LU.a)
-    for x in (-27.0, -15.5, 21.0):  # the middle one shares the riser at -15.0
+    tie_columns = (-40.34, -26.26, -0.5, 25.26, 39.34)
+    for x in tie_columns:
         ntap_column(cell, x, row_v, PMOS_ROW)
         via(cell, "Metal1", "Metal2", x + 0.5, row_v + PMOS_ROW - 0.4)
         wire(cell, "Metal2", x + 0.5, row_v + PMOS_ROW - 0.4, x + 0.5, ch3.at("vdd", x + 0.5))
         via(cell, "Metal2", "Metal3", x + 0.5, ch3.y["vdd"])
-    for x in (-31.0, -15.0, 0.0, 15.0, 31.0):
+    # the top tie meets the vdd track at the columns' risers
+    for x in [column + 0.5 for column in tie_columns]:
         via(cell, "Metal1", "Metal2", x, ntap_y + 0.5)
         wire(cell, "Metal2", x, ntap_y + 0.5, x, ch3.at("vdd", x))
         via(cell, "Metal2", "Metal3", x, ch3.y["vdd"])
-    rect(cell, "NWell", -32.2, row_v - 0.31, 32.2, ntap_y + 1.24)
+    rect(cell, "NWell", -45.62, row_v - 0.31, 45.62, ntap_y + 1.24)
 
     # risers between channels and to the rails
     jumper(cell, -33.0, [(ch1, "d1"), (ch2, "d1"), (ch3, "d1")])

@@ -14,15 +14,16 @@ xmrep vg vg vcm vcm sg13_lv_pmos w=20u l=2.5u ng=2
 
 * ota1
 * sink diode, the same device as the sinks xm5/xm6, fed by the pin
-xmn1 iset1 iset1 vss vss sg13_lv_nmos w=16u l=12u
+* every nmos on a vbn line is the sinks' device, two 16u/24u fingers
+xmn1 iset1 iset1 vss vss sg13_lv_nmos w=32u l=24u ng=2
 * gate line to the sinks, carries no dc current
 xrn1 iset1 vbn1 vss rhigh w=0.5e-6 l=0.96e-6
 
 * tail bias
 * two sink units in series give iset1/2, because the lv nmos current grows
 * faster than w and every ratio here keeps the finger width
-xmb1a vbp1 vbn1 nb1 vss sg13_lv_nmos w=16u l=12u
-xmb1b nb1 vbn1 vss vss sg13_lv_nmos w=16u l=12u
+xmb1a vbp1 vbn1 nb1 vss sg13_lv_nmos w=32u l=24u ng=2
+xmb1b nb1 vbn1 vss vss sg13_lv_nmos w=32u l=24u ng=2
 * the same device as the tails xm3/xm4 at the same current
 xmp1 vbp1 vbp1 vdd vdd sg13_lv_pmos w=6u l=10u
 
@@ -38,8 +39,8 @@ xmcn1 vcn1 vcn1 vss vss sg13_lv_nmos w=1.5u l=9u
 
 * pmos cascode bias
 * two sink units in series pull iset1/2
-xmcp1a vcp1 vbn1 mcp1 vss sg13_lv_nmos w=16u l=12u
-xmcp1b mcp1 vbn1 vss vss sg13_lv_nmos w=16u l=12u
+xmcp1a vcp1 vbn1 mcp1 vss sg13_lv_nmos w=32u l=24u ng=2
+xmcp1b mcp1 vbn1 vss vss sg13_lv_nmos w=32u l=24u ng=2
 * two stacked diodes near weak inversion, because vdd - vcp must move more
 * from slow to fast than one pmos vsg does
 * the lower one sits in a well of its own with the bulk on its source
@@ -47,12 +48,12 @@ xmcp1 mcp1d mcp1d vdd vdd sg13_lv_pmos w=16u l=1u
 xmcp1s vcp1 vcp1 mcp1d mcp1d sg13_lv_pmos w=16u l=1u
 
 * ota2
-xmn2 iset2 iset2 vss vss sg13_lv_nmos w=16u l=12u
+xmn2 iset2 iset2 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xrn2 iset2 vbn2 vss rhigh w=0.5e-6 l=0.96e-6
 
 * tail bias
-xmb2a vbp2 vbn2 nb2 vss sg13_lv_nmos w=16u l=12u
-xmb2b nb2 vbn2 vss vss sg13_lv_nmos w=16u l=12u
+xmb2a vbp2 vbn2 nb2 vss sg13_lv_nmos w=32u l=24u ng=2
+xmb2b nb2 vbn2 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmp2 vbp2 vbp2 vdd vdd sg13_lv_pmos w=6u l=10u
 
 * nmos cascode bias
@@ -61,18 +62,18 @@ xmcn2b vcn2 vbp2 mcn2 vdd sg13_lv_pmos w=6u l=10u
 xmcn2 vcn2 vcn2 vss vss sg13_lv_nmos w=1.5u l=9u
 
 * pmos cascode bias
-xmcp2a vcp2 vbn2 mcp2 vss sg13_lv_nmos w=16u l=12u
-xmcp2b mcp2 vbn2 vss vss sg13_lv_nmos w=16u l=12u
+xmcp2a vcp2 vbn2 mcp2 vss sg13_lv_nmos w=32u l=24u ng=2
+xmcp2b mcp2 vbn2 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmcp2 mcp2d mcp2d vdd vdd sg13_lv_pmos w=16u l=1u
 xmcp2s vcp2 vcp2 mcp2d mcp2d sg13_lv_pmos w=16u l=1u
 
 * ota3
-xmn3 iset3 iset3 vss vss sg13_lv_nmos w=16u l=12u
+xmn3 iset3 iset3 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xrn3 iset3 vbn3 vss rhigh w=0.5e-6 l=0.96e-6
 
 * tail bias
-xmb3a vbp3 vbn3 nb3 vss sg13_lv_nmos w=16u l=12u
-xmb3b nb3 vbn3 vss vss sg13_lv_nmos w=16u l=12u
+xmb3a vbp3 vbn3 nb3 vss sg13_lv_nmos w=32u l=24u ng=2
+xmb3b nb3 vbn3 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmp3 vbp3 vbp3 vdd vdd sg13_lv_pmos w=6u l=10u
 
 * nmos cascode bias
@@ -81,18 +82,18 @@ xmcn3b vcn3 vbp3 mcn3 vdd sg13_lv_pmos w=6u l=10u
 xmcn3 vcn3 vcn3 vss vss sg13_lv_nmos w=1.5u l=9u
 
 * pmos cascode bias
-xmcp3a vcp3 vbn3 mcp3 vss sg13_lv_nmos w=16u l=12u
-xmcp3b mcp3 vbn3 vss vss sg13_lv_nmos w=16u l=12u
+xmcp3a vcp3 vbn3 mcp3 vss sg13_lv_nmos w=32u l=24u ng=2
+xmcp3b mcp3 vbn3 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmcp3 mcp3d mcp3d vdd vdd sg13_lv_pmos w=16u l=1u
 xmcp3s vcp3 vcp3 mcp3d mcp3d sg13_lv_pmos w=16u l=1u
 
 * ota4
-xmn4 iset4 iset4 vss vss sg13_lv_nmos w=16u l=12u
+xmn4 iset4 iset4 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xrn4 iset4 vbn4 vss rhigh w=0.5e-6 l=0.96e-6
 
 * tail bias
-xmb4a vbp4 vbn4 nb4 vss sg13_lv_nmos w=16u l=12u
-xmb4b nb4 vbn4 vss vss sg13_lv_nmos w=16u l=12u
+xmb4a vbp4 vbn4 nb4 vss sg13_lv_nmos w=32u l=24u ng=2
+xmb4b nb4 vbn4 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmp4 vbp4 vbp4 vdd vdd sg13_lv_pmos w=6u l=10u
 
 * nmos cascode bias
@@ -101,8 +102,8 @@ xmcn4b vcn4 vbp4 mcn4 vdd sg13_lv_pmos w=6u l=10u
 xmcn4 vcn4 vcn4 vss vss sg13_lv_nmos w=1.5u l=9u
 
 * pmos cascode bias
-xmcp4a vcp4 vbn4 mcp4 vss sg13_lv_nmos w=16u l=12u
-xmcp4b mcp4 vbn4 vss vss sg13_lv_nmos w=16u l=12u
+xmcp4a vcp4 vbn4 mcp4 vss sg13_lv_nmos w=32u l=24u ng=2
+xmcp4b mcp4 vbn4 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmcp4 mcp4d mcp4d vdd vdd sg13_lv_pmos w=16u l=1u
 xmcp4s vcp4 vcp4 mcp4d mcp4d sg13_lv_pmos w=16u l=1u
 .ends bias_tree

@@ -25,10 +25,12 @@ xm1sd s1 vg x bp sg13_lv_pmos w=40u l=2.5u ng=2
 xm2sd x vg s2 bn sg13_lv_pmos w=40u l=2.5u ng=2
 
 * folding sinks at Iset
-* 190 um2 each: their mismatch current is the largest offset term after
-* the pair, and vdsat near 0.15 V leaves room for the swing at 0.95 V
-xm5 f1 vbn vss vss sg13_lv_nmos w=16u l=12u
-xm6 f2 vbn vss vss sg13_lv_nmos w=16u l=12u
+* 770 um2 each: at 190 um2 their mismatch was two thirds of the offset's
+* variance; w/l is kept, so vdsat stays near 0.15 V for the swing at 0.95 V
+* ng=2 because they are drawn as two single 16u fingers each, A B B A, and the
+* lv model's current is not additive across finger widths
+xm5 f1 vbn vss vss sg13_lv_nmos w=32u l=24u ng=2
+xm6 f2 vbn vss vss sg13_lv_nmos w=32u l=24u ng=2
 
 * nmos cascodes
 * the lv nmos keeps an early voltage near 3 V at any length, so l = 3u
@@ -39,7 +41,9 @@ xm8 out vcn f2 vss sg13_lv_nmos w=30u l=3u
 * low-voltage cascode pmos mirror load, diode side at d1
 xm9 d1 vcp p1 vdd sg13_lv_pmos w=30u l=3u
 xm10 out vcp p2 vdd sg13_lv_pmos w=30u l=3u
-* 90 um2 each, vdsat near 0.12 V at Iset/2
-xm11 p1 d1 vdd vdd sg13_lv_pmos w=18u l=5u
-xm12 p2 d1 vdd vdd sg13_lv_pmos w=18u l=5u
+* 360 um2 each, vdsat near 0.12 V at Iset/2; at 90 um2 they were the third
+* offset term
+* ng=2 as drawn, two single 18u fingers each, A B B A
+xm11 p1 d1 vdd vdd sg13_lv_pmos w=36u l=10u ng=2
+xm12 p2 d1 vdd vdd sg13_lv_pmos w=36u l=10u ng=2
 .ends mibd_ota

@@ -30,22 +30,23 @@ xm1sdc s1 vg xc bp sg13_lv_pmos w=40u l=2.5u ng=2
 xm2sdc xc vg s2 bn sg13_lv_pmos w=40u l=2.5u ng=2
 
 * outp copy as mibd_ota: diode side at d1, output on the m2 side
-xm5 f1 vbn vss vss sg13_lv_nmos w=16u l=12u
-xm6 f2 vbn vss vss sg13_lv_nmos w=16u l=12u
+* sinks and loads with mibd_ota's two fingers, so both OTAs use one device
+xm5 f1 vbn vss vss sg13_lv_nmos w=32u l=24u ng=2
+xm6 f2 vbn vss vss sg13_lv_nmos w=32u l=24u ng=2
 xm7 d1 vcn f1 vss sg13_lv_nmos w=30u l=3u
 xm8 outp vcn f2 vss sg13_lv_nmos w=30u l=3u
 xm9 d1 vcp p1 vdd sg13_lv_pmos w=30u l=3u
 xm10 outp vcp p2 vdd sg13_lv_pmos w=30u l=3u
-xm11 p1 d1 vdd vdd sg13_lv_pmos w=18u l=5u
-xm12 p2 d1 vdd vdd sg13_lv_pmos w=18u l=5u
+xm11 p1 d1 vdd vdd sg13_lv_pmos w=36u l=10u ng=2
+xm12 p2 d1 vdd vdd sg13_lv_pmos w=36u l=10u ng=2
 
 * outn copy with the sides swapped: diode side at d2c, output on the m1c side
-xm5c f1c vbn vss vss sg13_lv_nmos w=16u l=12u
-xm6c f2c vbn vss vss sg13_lv_nmos w=16u l=12u
+xm5c f1c vbn vss vss sg13_lv_nmos w=32u l=24u ng=2
+xm6c f2c vbn vss vss sg13_lv_nmos w=32u l=24u ng=2
 xm7c outn vcn f1c vss sg13_lv_nmos w=30u l=3u
 xm8c d2c vcn f2c vss sg13_lv_nmos w=30u l=3u
 xm9c outn vcp p1c vdd sg13_lv_pmos w=30u l=3u
 xm10c d2c vcp p2c vdd sg13_lv_pmos w=30u l=3u
-xm11c p1c d2c vdd vdd sg13_lv_pmos w=18u l=5u
-xm12c p2c d2c vdd vdd sg13_lv_pmos w=18u l=5u
+xm11c p1c d2c vdd vdd sg13_lv_pmos w=36u l=10u ng=2
+xm12c p2c d2c vdd vdd sg13_lv_pmos w=36u l=10u ng=2
 .ends mibd_ota2
