@@ -1,21 +1,8 @@
 `timescale 1ns / 1ps
+`include "lowmibq_parameters.svh"
+
 module lowmibq #(
-    parameter real STEP_NS = 20.0,       // integration step
-    parameter real TEMP_C = 27.0,        // die temperature
-    parameter real C1_F = 64e-12,        // capacitance of node v1
-    parameter real C2_F = 27e-12,        // capacitance of node v2
-    parameter real CO_F = 3e-12,         // capacitance of node vo, load included
-    parameter real GM_REF_S = 1.26e-6,   // one OTA's gm at ISET_REF_A and TEMP_REF_C
-    parameter real ISET_REF_A = 4e-6,
-    parameter real TEMP_REF_C = 27.0,
-    parameter real GM_EXP_ISET = 0.75,   // gm follows Iset to this power
-    parameter real GM_EXP_TEMP = -1.0,   // gm follows absolute temperature to this power
-    parameter real GM3_RATIO = 1.0,      // OTA3's gm against GM at its own Iset
-    parameter real GM4_RATIO = 1.0,      // OTA4's gm against GM at its own Iset
-    parameter real VLIN_V = 0.15,        // tanh limit of each OTA's differential input
-    parameter real GAIN = 0.97,          // passband (DC) gain
-    parameter real VOS_V = 0.0,          // output offset at DC
-    parameter real VDD_MIN_V = 0.8       // below this supply the states rest at vcm
+    `LOWMIBQ_PARAMETERS
 ) (
     input real vdd, input real vss, input real vin, input real vcm,
     output real vo, output real io1, output real io2,
@@ -29,11 +16,22 @@ module lowmibq #(
     real gm1, gm2, gm3, gm4;
 
     function automatic real gm_at(input real iset);
-        return iset > 0.0 ? GM_REF_S * (iset / ISET_REF_A) ** GM_EXP_ISET * TEMP_FACTOR : 0.0;
+        real x;
+        if (iset <= 0.0) return 0.0;
+        x = $ln(iset / ISET_REF_A);
+        return GM_REF_S * $exp(GM_EXP_ISET * x + GM_CURV_ISET * x * x) * TEMP_FACTOR;
     endfunction
 
-    function automatic real ota(input real gm, input real vd);
-        return gm * VLIN_V * $tanh(vd / VLIN_V);
+    // i = gm ((1 + GM_CM_PER_V vc) VLIN tanh(vd/VLIN) + GO2_PER_V u^2 + GO3_PER_V2 u^3), with
+    // vd = vp - vn, vc = (vp + vn)/2 - vcm and u = vout - vcm. The bulk-driven pair's gm moves
+    // with its bulks' common-mode level; in the filter each OTA sees a small vd on a large vc,
+    // and vd vc makes most of the second harmonic. The u terms are the output stage's curvature
+    // over its swing, the third harmonic at 0.95 V and 0 C.
+    function automatic real ota(input real gm, input real vp, input real vn, input real vout);
+        real u;
+        u = vout - vcm;
+        return gm * ((1.0 + GM_CM_PER_V * ((vp + vn) / 2.0 - vcm)) * VLIN_V * $tanh((vp - vn) / VLIN_V)
+                     + GO2_PER_V * u * u + GO3_PER_V2 * u * u * u);
     endfunction
 
     // large-signal gm over small-signal gm, tanh(x)/x
@@ -73,12 +71,14 @@ module lowmibq #(
             gm3 = GM3_RATIO * gm_at(iset3);
             gm4 = GM4_RATIO * gm_at(iset4);
 
-            v1 = v1 + ota(gm1, vcm + GAIN * (vin - vcm) + VOS_V - vo) * STEP_S / C1_F;
-            v2 = v2 + ota(gm2, v1 - vo) * STEP_S / C2_F;
+            v1 = v1 + ota(gm1, vcm + GAIN * (vin - vcm) + VOS_V, vo, v1) * STEP_S / C1_F;
+            v2 = v2 + ota(gm2, v1, vo, v2) * STEP_S / C2_F;
             vd3 = v2 - vo;
+            gm3 = gm3 * (1.0 + GM_CM_PER_V * ((v2 + vo) / 2.0 - vcm));
             vo = vo + vd3 * (1.0 - $exp(-gm3 * secant(vd3) * STEP_S / CO_F));
 
-            io1 = ota(gm4, vo - vcm);
+            // OTA4 is another cell, whose second- and third-order terms are not fitted
+            io1 = gm4 * VLIN_V * $tanh((vo - vcm) / VLIN_V);
             io2 = -io1;
         end
     end

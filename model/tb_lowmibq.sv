@@ -1,21 +1,10 @@
 `timescale 1ns / 1ps
 
+`include "lowmibq_parameters.svh"
+
 module lowmibq_channel #(
-    parameter real STEP_NS = 20.0,
-    parameter real TEMP_C = 27.0,
-    parameter real VOS_V = 0.0,
-    parameter int TONES = 0,             // 0 none, 1 f0 at 4 uA, 2 also Q at 4 uA and f0 at 8 uA
-    parameter real C1_F = 64e-12,
-    parameter real C2_F = 27e-12,
-    parameter real CO_F = 3e-12,
-    parameter real GM_REF_S = 1.26e-6,
-    parameter real ISET_REF_A = 4e-6,
-    parameter real TEMP_REF_C = 27.0,
-    parameter real GM_EXP_ISET = 0.75,
-    parameter real GM_EXP_TEMP = -1.0,
-    parameter real GM3_RATIO = 1.0,
-    parameter real GAIN = 0.97,
-    parameter real VDD_MIN_V = 0.8
+    `LOWMIBQ_PARAMETERS,
+    parameter int TONES = 0              // 0 none, 1 f0 at 4 uA, 2 also Q at 4 uA and f0 at 8 and 1 uA
 ) ();
 
     localparam real PI = 3.141592653589793;
@@ -35,12 +24,7 @@ module lowmibq_channel #(
     real vdd, vss, vin, vcm, iset1, iset2, iset3, iset4, iref;
     real vo, io1, io2;
 
-    lowmibq #(
-        .STEP_NS(STEP_NS), .TEMP_C(TEMP_C), .C1_F(C1_F), .C2_F(C2_F), .CO_F(CO_F),
-        .GM_REF_S(GM_REF_S), .ISET_REF_A(ISET_REF_A), .TEMP_REF_C(TEMP_REF_C),
-        .GM_EXP_ISET(GM_EXP_ISET), .GM_EXP_TEMP(GM_EXP_TEMP), .GM3_RATIO(GM3_RATIO),
-        .GAIN(GAIN), .VOS_V(VOS_V), .VDD_MIN_V(VDD_MIN_V)
-    ) dut (.*);
+    `LOWMIBQ_INSTANCE(dut);
 
     bit done = 0;
     int samples = 0;
@@ -51,11 +35,14 @@ module lowmibq_channel #(
     real dc_out_v, dc_expected_v;
     real f0_hz, f0_expected_hz;
     real f0_8u_hz, f0_8u_expected_hz;
+    real f0_1u_hz, f0_1u_expected_hz;
     real q, q_expected;
 
     // expected values
     function real gm_expected(input real iset);
-        return GM_REF_S * (iset / ISET_REF_A) ** GM_EXP_ISET
+        real x;
+        x = $ln(iset / ISET_REF_A);
+        return GM_REF_S * $exp(GM_EXP_ISET * x + GM_CURV_ISET * x * x)
                * ((TEMP_C + 273.15) / (TEMP_REF_C + 273.15)) ** GM_EXP_TEMP;
     endfunction
 
@@ -192,6 +179,10 @@ module lowmibq_channel #(
             set_isets(2.0 * ISET_A);
             f0_8u_expected_hz = f0_of(2.0 * ISET_A);
             find_f0(f0_8u_expected_hz, f0_8u_hz);
+
+            set_isets(0.25 * ISET_A);
+            f0_1u_expected_hz = f0_of(0.25 * ISET_A);
+            find_f0(f0_1u_expected_hz, f0_1u_hz);
         end
 
         // the states rest again, and the model idles while the other channels run
@@ -270,6 +261,7 @@ module tb_lowmibq;
         check_close("f0 at 4 uA, 27 C", room.f0_hz, room.f0_expected_hz, F0_TOLERANCE, " Hz", 1.0);
         check_close("Q at 4 uA, 27 C", room.q, room.q_expected, Q_TOLERANCE, "", 1.0);
         check_close("f0 at 8 uA, 27 C", room.f0_8u_hz, room.f0_8u_expected_hz, F0_TOLERANCE, " Hz", 1.0);
+        check_close("f0 at 1 uA, 27 C", room.f0_1u_hz, room.f0_1u_expected_hz, F0_TOLERANCE, " Hz", 1.0);
         check_close("f0 at 4 uA, 0 C", cold.f0_hz, cold.f0_expected_hz, F0_TOLERANCE, " Hz", 1.0);
         check_close("f0 at 4 uA, 70 C", hot.f0_hz, hot.f0_expected_hz, F0_TOLERANCE, " Hz", 1.0);
 

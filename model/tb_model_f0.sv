@@ -1,37 +1,25 @@
 `timescale 1ns / 1ps
 
+`include "lowmibq_parameters.svh"
+
 module tb_model_f0 #(
-    parameter real STEP_NS = 20.0,
+    `LOWMIBQ_PARAMETERS,
     parameter real VDD_V = 1.0,
-    parameter real TEMP_C = 27.0,
-    parameter real C1_F = 64e-12,
-    parameter real C2_F = 27e-12,
-    parameter real CO_F = 3e-12,
-    parameter real GM_REF_S = 1.26e-6,
-    parameter real ISET_REF_A = 4e-6,
-    parameter real TEMP_REF_C = 27.0,
-    parameter real GM_EXP_ISET = 0.75,
-    parameter real GM_EXP_TEMP = -1.0,
-    parameter real GM3_RATIO = 1.0,
-    parameter real GM4_RATIO = 1.0,
-    parameter real VLIN_V = 0.15,
-    parameter real GAIN = 0.97,
-    parameter real VOS_V = 0.0,
-    parameter real VDD_MIN_V = 0.8,
     parameter real ISET_A = 4e-6,
     parameter real IREF_A = 1e-6,
     parameter real F_CENTER_HZ = 5e3,    // expected f0, the middle of the grid
     parameter real F_SPAN = 1.2,         // the grid runs from F_CENTER_HZ/F_SPAN to F_CENTER_HZ*F_SPAN
     parameter int POINTS = 11,
     parameter real TONE_V = 1e-3,        // tanh takes under 0.01 percent off gm at this level
-    parameter real SETTLE_S = 0.6e-3,    // 10 decay time constants of the biquad at an f0 of 4 kHz
+    parameter real SETTLE_TAUS = 10.0,   // decay time constants 2Q/w0 of the biquad at F_CENTER_HZ
     parameter int PERIODS = 2
 ) ();
 
     localparam real PI = 3.141592653589793;
     localparam real STEP_S = STEP_NS * 1e-9;
+    localparam real SETTLE_S = SETTLE_TAUS * 2.0 * 0.7071 / (2.0 * PI * F_CENTER_HZ);
 
-    real vdd, vss, vcm, iset, iref;
+    real vdd, vss, vcm, iset1, iset2, iset3, iset4, iref;
     real freq_hz [POINTS];
     real phase_deg [POINTS];
     real gain [POINTS];
@@ -41,7 +29,10 @@ module tb_model_f0 #(
         vdd = VDD_V;
         vss = 0.0;
         vcm = VDD_V / 2.0;
-        iset = ISET_A;
+        iset1 = ISET_A;
+        iset2 = ISET_A;
+        iset3 = ISET_A;
+        iset4 = ISET_A;
         iref = IREF_A;
     end
 
@@ -49,16 +40,7 @@ module tb_model_f0 #(
     for (genvar k = 0; k < POINTS; k++) begin : point
         real vin, vo, io1, io2;
 
-        lowmibq #(
-            .STEP_NS(STEP_NS), .TEMP_C(TEMP_C), .C1_F(C1_F), .C2_F(C2_F), .CO_F(CO_F),
-            .GM_REF_S(GM_REF_S), .ISET_REF_A(ISET_REF_A), .TEMP_REF_C(TEMP_REF_C),
-            .GM_EXP_ISET(GM_EXP_ISET), .GM_EXP_TEMP(GM_EXP_TEMP), .GM3_RATIO(GM3_RATIO),
-            .GM4_RATIO(GM4_RATIO), .VLIN_V(VLIN_V), .GAIN(GAIN), .VOS_V(VOS_V),
-            .VDD_MIN_V(VDD_MIN_V)
-        ) dut (
-            .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .vo(vo), .io1(io1), .io2(io2),
-            .iset1(iset), .iset2(iset), .iset3(iset), .iset4(iset), .iref(iref)
-        );
+        `LOWMIBQ_INSTANCE(dut);
 
         // the input moves half a step away from the model's own steps and is
         // sampled there together with vo, so neither side races the other

@@ -1,50 +1,34 @@
 `timescale 1ns / 1ps
-module tb_model_thd;
-    parameter real STEP_NS = 20.0;
-    parameter real TEMP_C = 27.0;
-    parameter real C1_F = 64e-12;
-    parameter real C2_F = 27e-12;
-    parameter real CO_F = 3e-12;
-    parameter real GM_REF_S = 1.26e-6;
-    parameter real ISET_REF_A = 4e-6;
-    parameter real TEMP_REF_C = 27.0;
-    parameter real GM_EXP_ISET = 0.75;
-    parameter real GM_EXP_TEMP = -1.0;
-    parameter real GM3_RATIO = 1.0;
-    parameter real GM4_RATIO = 1.0;
-    parameter real VLIN_V = 0.15;
-    parameter real GAIN = 0.97;
-    parameter real VOS_V = 0.0;
-    parameter real VDD_V = 1.0;
-    parameter real ISET_A = 4e-6;
-    parameter real FREQ_HZ = 1e3;
-    parameter real AMP_V = 0.15;
-    parameter integer SETTLE_PERIODS = 10;
-    parameter integer PERIODS = 10;
-    parameter integer HARMONICS = 9;
+`include "lowmibq_parameters.svh"
+
+module tb_model_thd #(
+    `LOWMIBQ_PARAMETERS,
+    parameter real VDD_V = 1.0,
+    parameter real ISET_A = 4e-6,
+    parameter real FREQ_HZ = 1e3,
+    parameter real AMP_V = 0.15,
+    parameter integer SETTLE_PERIODS = 10,
+    parameter integer PERIODS = 10,
+    parameter integer HARMONICS = 9
+) ();
 
     localparam real PI = 3.14159265358979;
 
-    real vdd, vss, vin, vcm, vo, io1, io2, iset, iref;
+    real vdd, vss, vin, vcm, vo, io1, io2, iset1, iset2, iset3, iset4, iref;
     real t, sample_ns, cosine[1:9], sine[1:9], amplitude[1:9], distortion;
     integer count, k, samples;
 
-    lowmibq #(
-        .STEP_NS(STEP_NS), .TEMP_C(TEMP_C), .C1_F(C1_F), .C2_F(C2_F), .CO_F(CO_F),
-        .GM_REF_S(GM_REF_S), .ISET_REF_A(ISET_REF_A), .TEMP_REF_C(TEMP_REF_C), .GM_EXP_ISET(GM_EXP_ISET),
-        .GM_EXP_TEMP(GM_EXP_TEMP), .GM3_RATIO(GM3_RATIO), .GM4_RATIO(GM4_RATIO),
-        .VLIN_V(VLIN_V), .GAIN(GAIN), .VOS_V(VOS_V)
-    ) dut (
-        .vdd(vdd), .vss(vss), .vin(vin), .vcm(vcm), .vo(vo), .io1(io1), .io2(io2),
-        .iset1(iset), .iset2(iset), .iset3(iset), .iset4(iset), .iref(iref)
-    );
+    `LOWMIBQ_INSTANCE(dut);
 
     initial begin
         vdd = VDD_V;
         vss = 0.0;
         vcm = VDD_V / 2;
         vin = vcm;
-        iset = ISET_A;
+        iset1 = ISET_A;
+        iset2 = ISET_A;
+        iset3 = ISET_A;
+        iset4 = ISET_A;
         iref = 1e-6;
         for (k = 1; k <= HARMONICS; k = k + 1) begin
             cosine[k] = 0.0;
