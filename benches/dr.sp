@@ -18,17 +18,19 @@ noise v(vo) vin dec 50 9.9763 5k
 setplot noise2
 set noise_rms = "$&onoise_total"
 
-* bisection on the 1 kHz amplitude for 1% THD, eight runs between 0 and 0.5 V peak
+* secant steps on log THD against log amplitude toward 1% THD, three runs
+* from 0.2 V peak; the first step takes THD to grow as the fourth power of the
+* amplitude, as the filter's does between 0.2 and 0.24 V at tt
 save vo
-set passing = 0
-set failing = 0.5
-repeat 8
-  let amplitude = ($passing + $failing)/2
-  set amplitude = "$&amplitude"
+set amplitude = 0.2
+set previous_amplitude = 0
+set previous_thd = 0
+set rising = 1
+repeat 3
   alter @vin[sin] = [ 0 $amplitude 1k ]
 
-  * four whole periods after 2 ms of settling, on a 1 us grid
-  tran 1u 6m 2m 1u
+  * four whole periods after 1 ms of settling, on a 1 us grid
+  tran 1u 5m 1m 1u
   linearize v(vo)
   let last = length(time) - 2
   let wave = v(vo)[0,$&last]
@@ -48,17 +50,32 @@ repeat 8
   end
   let thd_pct = 100*sqrt(distortion)/fundamental
   echo "amplitude $amplitude V peak, thd $&thd_pct %"
-  if thd_pct <= 1
-    set passing = $amplitude
-  else
-    set failing = $amplitude
+
+  * next amplitude where the line through the last two runs meets 1%
+  let slope = 4
+  if $previous_thd > 0 and $amplitude <> $previous_amplitude
+    let slope = ln(thd_pct/$previous_thd)/ln($amplitude/$previous_amplitude)
+  end
+  if slope < 0.5
+    set rising = 0
+    let slope = 0.5
+  end
+  let estimate = $amplitude*exp(-ln(thd_pct)/slope)
+  set previous_amplitude = $amplitude
+  set previous_thd = "$&thd_pct"
+  set estimate = "$&estimate"
+  set amplitude = "$&estimate"
+  if $estimate > 0.5
+    set amplitude = 0.5
   end
 end
 
-* the largest amplitude that passed, in rms, over the noise
-if $passing > 0 and $noise_rms > 0
-  let dr_db = db($passing/sqrt(2)/$noise_rms)
+* the amplitude at 1% THD, in rms, over the noise
+if $rising and $estimate > 0 and $estimate <= 0.5 and $noise_rms > 0
+  let dr_db = db($estimate/sqrt(2)/$noise_rms)
   print dr_db
+else
+  echo "Error: no amplitude at 1% THD up to 0.5 V peak (estimate $estimate V, last thd $previous_thd %)"
 end
 .endc
 .end

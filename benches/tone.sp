@@ -11,56 +11,32 @@ xdut vdd 0 vin vcm vo io1 io2 iset1 iset2 iset3 iset4 iref lowmibq
 optran 1 1 1 0 0 0
 save vin vcm vo
 
-* DC levels without the tone, vin at vcm + 20 mV
-op
-set quiet = $curplot
-
-* the bulks settle with a time constant of about 0.4 ms at fast and 10 ms
-* at tt, so 30 ms covers both; at slow (about 0.3 s) vo still drifts at the
-* end and the run gives no figure
-*
-* the integration of the 20 kHz tone leaves a DC error on the bulks that is
-* proportional to the time step (at tt, with linear resistors in place of
-* the stacks, vo moved -9.1 mV at 1 us steps, -4.7 mV at 0.5 us and -2.4 mV
-* at 0.25 us), far above the effect sought and unchanged by tighter
-* tolerances, so the run is made at 1 us and 0.5 us and the DC levels are
-* extrapolated to a zero step (Richardson, first order): 2 x fine - coarse
-alter vin dc=0.02
-tran 1u 30m 26m 1u
+* the junction charges on the bulks gain a DC current under the tone that
+* grows with the time step, and at tt it reaches vo through bulks that settle
+* in about 10 ms, so a long run at coarse steps reads up to 10 mV low; the
+* tone runs 2 ms from the operating point at 0.05 us steps instead, where that
+* error stays within 0.03 dB, and the first point is the level without it
+tran 0.05u 2m 0 0.05u
 linearize vin vcm vo
-set coarse = $curplot
-tran 1u 30m 26m 0.5u
-linearize vin vcm vo
-set fine = $curplot
+let out = v(vo) - v(vcm)
+let in = v(vin) - v(vcm)
+let quiet_gain = out[0]/in[0]
 
-* means over the last two 2 ms windows (2000 samples, 40 tone periods)
-let last = length({$fine}.time) - 1
-let middle = last - 1999
-let first = middle - 2000
-let before = middle - 1
-let out_c = {$coarse}.v(vo) - {$coarse}.v(vcm)
-let out_f = {$fine}.v(vo) - {$fine}.v(vcm)
-let in_c = {$coarse}.v(vin) - {$coarse}.v(vcm)
-let in_f = {$fine}.v(vin) - {$fine}.v(vcm)
-let output_c = mean(out_c[$&middle,$&last])
-let output_f = mean(out_f[$&middle,$&last])
-let input_c = mean(in_c[$&middle,$&last])
-let input_f = mean(in_f[$&middle,$&last])
-let output = 2*output_f - output_c
-let input = 2*input_f - input_c
-let drift_c = output_c - mean(out_c[$&first,$&before])
-let drift_f = output_f - mean(out_f[$&first,$&before])
-let drift = abs(2*drift_f - drift_c)
-let settled = drift lt 100u
+* means over the last five tone periods (5000 samples) and the five before
+let last = length(time) - 1
+let first = last - 4999
+let late = first - 1
+let early = late - 4999
+let output = mean(out[$&first,$&last])
+let input = mean(in[$&first,$&last])
+let drift_uv_per_ms = 4e6*(output - mean(out[$&early,$&late]))
 
-if settled
-  let quiet_gain = ({$quiet}.v(vo) - {$quiet}.v(vcm))/({$quiet}.v(vin) - {$quiet}.v(vcm))
+* 50 uV/ms over the bulks' 10 ms at tt leaves at most 0.5 mV to come
+if abs(drift_uv_per_ms) lt 50
   let dcgain_shift_db = db(output/input/quiet_gain)
-  let dcgain_shift_1us_db = db(output_c/input_c/quiet_gain)
-  let dcgain_shift_05us_db = db(output_f/input_f/quiet_gain)
-  print dcgain_shift_db dcgain_shift_1us_db dcgain_shift_05us_db
+  print dcgain_shift_db drift_uv_per_ms
 else
-  echo "Error: vo still drifts at 30 ms"
+  echo "Error: vo still drifts at 2 ms ($&drift_uv_per_ms uV/ms)"
 end
 .endc
 .end
