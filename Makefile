@@ -5,8 +5,10 @@ CONFIG := signoff/lowmibq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 SAMPLES ?= 30
+# matplotlib for the datasheet's plots and their tests, in a virtual environment of its own
+PLOT_PYTHON := build/venv-plot/bin/python
 
-.PHONY: demo test unit generated layout rules plot datasheet_plots model_records signoff crossings inner_wells divider_weight clean
+.PHONY: demo test unit venv-plot generated layout rules plot datasheet_plots model_records model_thd signoff crossings inner_wells divider_weight thd_mismatch offset_parts loads tolerances clean
 
 # nominal ac and func at tt with the core extracted, no mismatch and no temperature ends,
 # side by side: the func run's transient (about 150 s) sets the time
@@ -27,8 +29,14 @@ test:
 	$(MAKE) --no-print-directory signoff || status=$$?; \
 	exit $$status
 
-unit:
+unit: $(PLOT_PYTHON)
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv-plot
+	build/venv-plot/bin/pip install --quiet matplotlib==3.11.2
+
+venv-plot: $(PLOT_PYTHON)
 
 generated:
 	mkdir -p build/generated
@@ -50,8 +58,8 @@ model_records:
 	$(PYTHON_EXE) scripts/model_records.py build/signoff/lowmibq/spec/model --out build/records/model | tee build/records/model.txt
 
 # the datasheet's plots from the sign-off run's folders and the model's THD record
-datasheet_plots:
-	$(PYTHON_EXE) scripts/plot_datasheet.py build/signoff/lowmibq --thd-csv build/records/model/thd_tt.csv
+datasheet_plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/plot_datasheet.py build/signoff/lowmibq --thd-csv build/records/model/thd_tt.csv
 
 rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/layout/lowmibq_core.gds --top lowmibq_core
@@ -89,6 +97,54 @@ divider_weight:
 	for corner in fast_iset1 tt_hot; do \
 		signoff sim records/divider_weight.toml divider --corner $$corner --samples 0 --out build/divider_weight/mended_$$corner | tee build/divider_weight/mended_$$corner.txt; \
 		signoff sim records/divider_weight.toml divider -D divider=records/divider_first_cut.spice --corner $$corner --samples 0 --out build/divider_weight/first_cut_$$corner | tee build/divider_weight/first_cut_$$corner.txt; \
+	done
+
+# THD on 30 mismatch samples at slow and at slow and 70 C with the core extracted, each run
+# printing its part's offset beside its THD
+thd_mismatch: layout
+	mkdir -p build/thd_mismatch
+	signoff sim records/thd_mismatch.toml thd --samples $(SAMPLES) --out build/thd_mismatch/runs | tee build/thd_mismatch/summary.txt
+
+# OTA1's input offset from each matched pair, by the OTA block's sensitivities and the kit's
+# mismatch coefficients, at tt, slow, slow and 70 C, and fast
+offset_parts:
+	mkdir -p build/offset_parts
+	python3 scripts/offset_parts.py --out build/offset_parts/mibd_ota_probe.spice
+	signoff sim records/offset_parts.toml offset --samples 0 --out build/offset_parts/runs | tee build/offset_parts/summary.txt
+	python3 scripts/offset_parts.py --log build/offset_parts/runs/spec/offset/*/run.log | tee build/offset_parts/parts.txt
+
+# Q and f0 at tt with the core extracted: 2 and 10 pF on vo, and iset3 at 1 uA with the other
+# pins at 4 uA
+loads: layout
+	mkdir -p build/loads
+	for load in 2p 10p; do \
+		signoff sim $(CONFIG) ac --corner tt --samples 0 --at temp=27 --at cload=$$load --out build/loads/cload_$$load | tee build/loads/cload_$$load.txt; \
+	done
+	signoff sim $(CONFIG) ac --corner tt --samples 0 --at temp=27 --at iset3_scale=0.25 --out build/loads/iset3_1u | tee build/loads/iset3_1u.txt
+
+# the model's THD at 150 mV peak, 1 kHz with its fitted terms at each corner, against the thd
+# bench's
+model_thd:
+	mkdir -p build/model_thd
+	for corner in tt slow fast; do \
+		signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model_thd/model_$$corner | tee build/model_thd/model_$$corner.txt; \
+		signoff sim $(CONFIG) thd --corner $$corner --samples 0 --out build/model_thd/thd_$$corner | tee build/model_thd/thd_$$corner.txt; \
+	done
+	$(PYTHON_EXE) scripts/model_records.py build/model_thd --compare-thd --out build/model_thd | tee build/model_thd/table.md
+
+# the figures that the solver's eased tolerances could move, solved again at reltol 1e-4 and
+# vntol 1e-6 in a copy of the project whose bench surroundings drop the easing: thd, tone and
+# ac at tt and at fast, nominal; the operating point at slow fails without the easing
+tolerances: layout
+	rm -rf build/tolerances
+	mkdir -p build/tolerances/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C build/tolerances/tree
+	mkdir -p build/tolerances/tree/build/layout
+	cp build/layout/lowmibq_core.gds build/tolerances/tree/build/layout/
+	sed -i 's/^\.option reltol=1e-3 vntol=1e-3$$/.option reltol=1e-4 vntol=1e-6/' build/tolerances/tree/benches/surroundings.spice
+	grep -q '^\.option reltol=1e-4 vntol=1e-6$$' build/tolerances/tree/benches/surroundings.spice
+	for corner in tt:27 fast:70; do \
+		cd build/tolerances/tree && signoff sim signoff/lowmibq.toml thd tone ac --corner $${corner%:*} --at temp=$${corner#*:} --samples 0 --out ../$${corner%:*} | tee ../$${corner%:*}.txt; cd - >/dev/null; \
 	done
 
 clean:

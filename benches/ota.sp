@@ -87,5 +87,32 @@ foreach setting 1 4 8
     print gm_iset8 margin_iset8_mv
   end
 end
+
+* the same margins at iset 4 with the output held at each end of the swing of
+* a part at the 3 sigma offset limit of 90 mV carrying a 150 mV peak
+alterparam iset = 4
+reset
+optran 1 1 1 0 0 0
+option reltol=1e-3 vntol=1e-3 abstol=1e-9
+foreach level 0.24 -0.24
+  alter vout dc=$level
+  op
+  let margin = vector(8)
+  let margin[0] = @n.xota.xm5.nsg13_lv_nmos[vds] - @n.xota.xm5.nsg13_lv_nmos[vdss]
+  let margin[1] = @n.xota.xm6.nsg13_lv_nmos[vds] - @n.xota.xm6.nsg13_lv_nmos[vdss]
+  let margin[2] = @n.xota.xm7.nsg13_lv_nmos[vds] - @n.xota.xm7.nsg13_lv_nmos[vdss]
+  let margin[3] = @n.xota.xm8.nsg13_lv_nmos[vds] - @n.xota.xm8.nsg13_lv_nmos[vdss]
+  let margin[4] = @n.xota.xm9.nsg13_lv_pmos[vds] - @n.xota.xm9.nsg13_lv_pmos[vdss]
+  let margin[5] = @n.xota.xm10.nsg13_lv_pmos[vds] - @n.xota.xm10.nsg13_lv_pmos[vdss]
+  let margin[6] = @n.xota.xm11.nsg13_lv_pmos[vds] - @n.xota.xm11.nsg13_lv_pmos[vdss]
+  let margin[7] = @n.xota.xm12.nsg13_lv_pmos[vds] - @n.xota.xm12.nsg13_lv_pmos[vdss]
+  if $level > 0
+    let margin_high_mv = 1000 * vecmin(margin)
+    print margin_high_mv
+  else
+    let margin_low_mv = 1000 * vecmin(margin)
+    print margin_low_mv
+  end
+end
 .endc
 .end

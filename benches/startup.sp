@@ -16,7 +16,8 @@ xdut vdd 0 vin vcm vo io1 io2 iset1 iset2 iset3 iset4 iref lowmibq
 .control
 * keep gmin and source stepping, but never fall back to a transient op
 optran 1 1 1 0 0 0
-save vo
+save vo xdut.xopen.bp1 xdut.xopen.bn1 xdut.xopen.bp2 xdut.xopen.bn2
++ xdut.xopen.bp3 xdut.xopen.bn3 xdut.xopen.bp4 xdut.xopen.bn4
 
 * the operating point that vo must settle to, with the sources at their dc values
 op
@@ -33,12 +34,24 @@ meas tran late find v(vo) at=250m
 meas tran final find deviation at=300m
 let drift = abs(late - v(vo)[length(v(vo)) - 1])
 
+* every bulk at the end against its operating point; a bulk's dc weight at vo
+* is about 4, so its band is a quarter of vo's
+let end = length(v(vo)) - 1
+let bulk_final_mv = 0
+foreach bulk bp1 bn1 bp2 bn2 bp3 bn3 bp4 bn4
+  let away = 1000*abs(v(xdut.xopen.{$bulk})[$&end] - {$target}.v(xdut.xopen.{$bulk}))
+  if away > bulk_final_mv
+    let bulk_final_mv = away
+  end
+end
+print bulk_final_mv
+
 * still outside the band, or still moving, at the end gives no figure
-if settle > 0 and final < 0.02 and drift < 0.002
+if settle > 0 and final < 0.02 and drift < 0.002 and bulk_final_mv < 5
   let settle_ms = 1000*settle
   print settle_ms
 else
-  echo "Error: vo has not settled at 300 ms"
+  echo "Error: vo or a bulk has not settled at 300 ms"
 end
 .endc
 .end

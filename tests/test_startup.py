@@ -14,13 +14,25 @@ class StartupBench(unittest.TestCase):
     def test_still_outside_gives_no_figure(self):
         run = standin.run("startup", "standin_shaper.spice", {"standin_r": "2g", "standin_c": "1n"})
         self.assertNotIn("settle_ms", run.figures())
-        self.assertIn("Error: vo has not settled", run.log())
+        self.assertIn("Error: vo or a bulk has not settled", run.log())
 
     def test_drifting_inside_the_band_gives_no_figure(self):
         # settled within 10 ms, then 50 mV/s: 15 mV off at 300 ms, 2.5 mV in the last 50 ms
         run = standin.run("startup", "standin_shaper.spice", {"standin_r": "1meg", "standin_c": "1n", "standin_drift": "0.05"})
         self.assertNotIn("settle_ms", run.figures())
-        self.assertIn("Error: vo has not settled", run.log())
+        self.assertIn("Error: vo or a bulk has not settled", run.log())
+
+    def test_bulk_outside_its_band_gives_no_figure(self):
+        # vo settles, but bp1 charges from zero through 1 GOhm into 1 nF, 0.5 V off at 300 ms
+        run = standin.run("startup", "standin_shaper.spice", {"standin_r": "20meg", "standin_c": "1n",
+                                                             "standin_bulk_r": "1g", "standin_bulk_c": "1n"})
+        self.assertNotIn("settle_ms", run.figures())
+        self.assertGreater(run.figure("bulk_final_mv"), 5)
+        self.assertIn("Error: vo or a bulk has not settled", run.log())
+
+    def test_settled_bulks_read_near_zero(self):
+        run = standin.run("startup", "standin_shaper.spice", {"standin_r": "20meg", "standin_c": "1n"})
+        self.assertLess(run.figure("bulk_final_mv"), 0.5)
 
 
 if __name__ == "__main__":

@@ -22,6 +22,14 @@ class ThdBench(unittest.TestCase):
     def test_linear_path_reads_near_zero(self):
         run = standin.run("thd", "standin_shaper.spice")
         self.assertLess(run.figure("thd_pct"), 0.005)
+        self.assertAlmostEqual(run.figure("offset_mv"), 0, delta=0.01)
+
+    def test_offset_is_the_mean_under_the_signal(self):
+        # a2 x^2 adds a2 A^2 / 2 at dc: 5.625 mV for 0.5 and 150 mV, of the sign of a2
+        for a2, expected in (("0.5", 5.625), ("-0.5", -5.625)):
+            with self.subTest(a2=a2):
+                run = standin.run("thd", "standin_shaper.spice", {"standin_a2": a2})
+                self.assertAlmostEqual(run.figure("offset_mv"), expected, delta=0.02)
 
 
 if __name__ == "__main__":

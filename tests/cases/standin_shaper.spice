@@ -10,6 +10,8 @@
 .param standin_bias_to_vdd=1m
 .param standin_bias_to_vss=1e15
 .param standin_bias_gain=0
+.param standin_bulk_r=1meg
+.param standin_bulk_c=1f
 
 .subckt standin_core vcm
 r1 v1 vcm 1meg
@@ -42,7 +44,8 @@ cout vo vss {standin_c}
 * nets the benches set nodes on
 xcore vcm standin_core
 rv2 v2 vcm 1meg
-rbp1 bp1 vcm 1meg
+rbp1 bp1 vcm {standin_bulk_r}
+cbp1 bp1 vss {standin_bulk_c}
 rbn1 bn1 vcm 1meg
 rbp2 bp2 vcm 1meg
 rbn2 bn2 vcm 1meg
