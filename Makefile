@@ -143,9 +143,11 @@ tolerances: layout
 	cp build/layout/lowmibq_core.gds build/tolerances/tree/build/layout/
 	sed -i 's/^\.option reltol=1e-3 vntol=1e-3$$/.option reltol=1e-4 vntol=1e-6/' build/tolerances/tree/benches/surroundings.spice
 	grep -q '^\.option reltol=1e-4 vntol=1e-6$$' build/tolerances/tree/benches/surroundings.spice
+	status=0; \
 	for corner in tt:27 fast:70; do \
-		cd build/tolerances/tree && signoff sim signoff/lowmibq.toml thd tone ac --corner $${corner%:*} --at temp=$${corner#*:} --samples 0 --out ../$${corner%:*} | tee ../$${corner%:*}.txt; cd - >/dev/null; \
-	done
+		(cd build/tolerances/tree && signoff sim signoff/lowmibq.toml thd tone ac --corner $${corner%:*} --at temp=$${corner#*:} --samples 0 --out ../$${corner%:*}) | tee build/tolerances/$${corner%:*}.txt || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

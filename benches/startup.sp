@@ -34,20 +34,33 @@ meas tran late find v(vo) at=250m
 meas tran final find deviation at=300m
 let drift = abs(late - v(vo)[length(v(vo)) - 1])
 
-* every bulk at the end against its operating point; a bulk's dc weight at vo
-* is about 4, so its band is a quarter of vo's
+* every bulk at the end against its operating point: each within the ac
+* bench's 30 mV, and the two bulks of each OTA within 5 mV of each other,
+* since a bulk's dc weight at vo is about 4; the common part does not reach vo
+* and creeps back with the stacks' time constant, a minute at slow
 let end = length(v(vo)) - 1
 let bulk_final_mv = 0
-foreach bulk bp1 bn1 bp2 bn2 bp3 bn3 bp4 bn4
-  let away = 1000*abs(v(xdut.xopen.{$bulk})[$&end] - {$target}.v(xdut.xopen.{$bulk}))
-  if away > bulk_final_mv
-    let bulk_final_mv = away
+let pair_final_mv = 0
+foreach ota 1 2 3 4
+  let plus = 1000*(v(xdut.xopen.bp{$ota})[$&end] - {$target}.v(xdut.xopen.bp{$ota}))
+  let minus = 1000*(v(xdut.xopen.bn{$ota})[$&end] - {$target}.v(xdut.xopen.bn{$ota}))
+  let bp{$ota}_final_mv = plus
+  let bn{$ota}_final_mv = minus
+  print bp{$ota}_final_mv bn{$ota}_final_mv
+  if abs(plus) > bulk_final_mv
+    let bulk_final_mv = abs(plus)
+  end
+  if abs(minus) > bulk_final_mv
+    let bulk_final_mv = abs(minus)
+  end
+  if abs(plus - minus) > pair_final_mv
+    let pair_final_mv = abs(plus - minus)
   end
 end
-print bulk_final_mv
+print bulk_final_mv pair_final_mv
 
 * still outside the band, or still moving, at the end gives no figure
-if settle > 0 and final < 0.02 and drift < 0.002 and bulk_final_mv < 5
+if settle > 0 and final < 0.02 and drift < 0.002 and bulk_final_mv < 30 and pair_final_mv < 5
   let settle_ms = 1000*settle
   print settle_ms
 else

@@ -27,6 +27,9 @@ vout out vcm 0
 xjp bp 0 nwell_junction area=378.27 perimeter=130.70 wells=5
 xjn bn 0 nwell_junction area=378.27 perimeter=130.70 wells=5
 .nodeset v(bp)={vdd/2} v(bn)={vdd/2}
+* near the tree's tt levels, so that slow finds the running state
+.nodeset v(vg)=0.1
+.nodeset v(vbp1)={vdd-0.48} v(vbn1)=0.2 v(vcn1)=0.28 v(vcp1)={vdd-0.64}
 
 .control
 optran 1 1 1 0 0 0

@@ -89,9 +89,10 @@ def contributions(log, spreads):
             current, slope, shift = (figures[f"{key}_{name}"] for key in ("ids", "gm", "shift"))
         except KeyError as missing:
             raise ValueError(f"the run printed no {missing.args[0]}") from None
-        if slope <= 0:
-            raise ValueError(f"{name} has no positive gm")
-        gate = math.hypot(spread["vth"], spread["beta"] * current / slope)
+        # a device that carries no current (the degeneration pair at rest) gains none from
+        # its mobility spread
+        share = spread["beta"] * abs(current) / abs(slope) if slope else 0.0
+        gate = math.hypot(spread["vth"], share)
         parts[name] = 1000 * abs(shift) * gate / figures["gm_dc"]
     return parts
 

@@ -27,12 +27,24 @@ class StartupBench(unittest.TestCase):
         run = standin.run("startup", "standin_shaper.spice", {"standin_r": "20meg", "standin_c": "1n",
                                                              "standin_bulk_r": "1g", "standin_bulk_c": "1n"})
         self.assertNotIn("settle_ms", run.figures())
-        self.assertGreater(run.figure("bulk_final_mv"), 5)
+        self.assertGreater(run.figure("bulk_final_mv"), 30)
+        self.assertLess(run.figure("bp1_final_mv"), -30)
+        self.assertGreater(run.figure("pair_final_mv"), 5)
         self.assertIn("Error: vo or a bulk has not settled", run.log())
+
+    def test_pair_apart_by_more_than_its_band_gives_no_figure(self):
+        # bp1 charges to vcm from zero with a 75 ms time constant: 0.5 V e^-4, about 9 mV
+        # behind bn1 at 300 ms, within 30 mV of its operating point but outside the pair's 5 mV
+        run = standin.run("startup", "standin_shaper.spice", {"standin_r": "20meg", "standin_c": "1n",
+                                                             "standin_bulk_r": "75meg", "standin_bulk_c": "1n"})
+        self.assertNotIn("settle_ms", run.figures())
+        self.assertLess(run.figure("bulk_final_mv"), 30)
+        self.assertGreater(run.figure("pair_final_mv"), 5)
 
     def test_settled_bulks_read_near_zero(self):
         run = standin.run("startup", "standin_shaper.spice", {"standin_r": "20meg", "standin_c": "1n"})
         self.assertLess(run.figure("bulk_final_mv"), 0.5)
+        self.assertLess(run.figure("pair_final_mv"), 0.5)
 
 
 if __name__ == "__main__":

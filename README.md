@@ -10,16 +10,16 @@ netlist, which scripts/gen_c_array.py types out; all are simulated with sg13_lv 
 the kit's n-well junction data. The core (OTA1, OTA2, C1 and C2) is drawn from the kit's PCells
 by layout/lowmibq_core.py, and every sign-off row runs with it extracted. model/lowmibq.sv is a
 real-number SystemVerilog model of the filter for the chip's top-level simulations, with gm(Iset,
-T) fitted at each corner by the model bench (scripts/model_bench.py); doc/datasheet.md is the
-reference manual.
+T) and its distortion terms fitted at each corner by the model bench (scripts/model_bench.py);
+doc/datasheet.md is the reference manual.
 
 ## Block diagram
 
 ```
-          +------+  v1         +------+  v2         +------+
- vin -->--|+     |------+------|+     |------+------|+     |------+---------> vo
-       +--|- OTA1|      |   +--|- OTA2|      |   +--|- OTA3|      |
-       |  +------+     C1   |  +------+     C2   |  +------+      |
+          +------+  v1         +------+  v2         +----------+
+ vin -->--|+     |------+------|+     |------+------|+         |--+---------> vo
+       +--|- OTA1|      |   +--|- OTA2|      |   +--|- OTA3 x2 |  |
+       |  +------+     C1   |  +------+     C2   |  |+---------+  |
        |                |   |                |   |   fb ----------+
        +----------------+---+----------------+---+--------- vo ---+
                        vss                  vss                   |
@@ -30,65 +30,71 @@ reference manual.
  iset1..iset4, iref --> bias tree --> tail, sink, cascode and input-gate biases of each OTA
 ```
 
-OTA1 and OTA2 integrate onto the grounded C1 and C2, and OTA3 buffers v2 onto vo with its
-inverting input (fb) tied to vo inside lowmibq. The transfer is
-vo/vin = gm1 gm2 / (s² C1 C2 + s C1 gm2 + gm1 gm2), so 2π f0 = sqrt(gm1 gm2 / (C1 C2)) and
-Q = sqrt(gm1 C2 / (gm2 C1)). OTA4 gives the transadmittance copies io1 and io2.
+OTA1 and OTA2 integrate onto the grounded C1 and C2. OTA3 buffers v2 onto vo with its inverting
+inputs (fb) tied to vo inside lowmibq; it is two MI-OTAs in parallel with v2 and fb on every
+input, so its pole sits far above f0 and Q follows C2/C1 rather than the vo load. The transfer
+is vo/vin = gm1 gm2 / (s² C1 C2 + s C1 gm2 + gm1 gm2), so 2π f0 = sqrt(gm1 gm2 / (C1 C2)) and
+Q = sqrt(gm1 C2 / (gm2 C1)), with C2 = C1/2 (14 and 28 units). OTA4 gives the transadmittance
+copies io1 and io2.
 
 ## Results
 
-Limits are the specification's locked rows. Every figure below but model_f0 is from one sign-off run,
-`make signoff` of 2026-12-25 at 10:07 UTC (commit "Cascodes and loads of the drawn MI-OTA as
-single fingers"), with the core (OTA1, OTA2, C1 and C2) drawn by layout/lowmibq_core.py and
+Limits are the specification's locked rows and the project's own rows. Every figure below but
+startup and late_bias at slow is from one sign-off run, `make signoff` of 2026-12-25,
+17:12 to 17:57 UTC, with the core (OTA1, OTA2, C1 and C2) drawn by layout/lowmibq_core.py and
 extracted, inside a filter whose OTA3, OTA4 and bias tree are the schematic. signoff's own table
 calls these rows "met on the schematic", since those other blocks have no layout; its runs hold
-the extracted core (the run folders' cells.spice). lowmibq_core signs off alone with zero DRC
-errors, an LVS match and core_f0_typ met (SIGNOFF PASS in the same run).
+the extracted core (the run folders' cells.spice). lowmibq_core signs off alone in the same run
+with zero DRC errors, an LVS match and core_f0_typ 4937 Hz (SIGNOFF PASS).
 
 | Row | Limit | Figure | Corners of the run |
 |---|---|---|---|
-| f0_typ | 4750 to 5250 Hz at tt | 4911 Hz | tt |
-| f0 | 3750 to 6250 Hz | 4238 (slow, 70 C) to 5722 Hz (fast, 0 C) | every corner at 0 and 70 C |
-| q_err | within ±10 %, 3σ of 30 samples | −2.87 to +0.14 % | every corner, 30 samples each |
-| q_err_hot | within ±10 %, 3σ of 30 samples at 70 C | −3.17 to −0.40 % (slow) | tt and slow at 70 C |
-| q_err_cold | within ±10 % at 0 C | −1.74 to −0.84 % | every corner at 0 C |
-| dcgain_hot | within ±2 dB of the 500 Hz gain, 3σ at 70 C | −0.77 to +0.31 dB (slow) | tt and slow at 70 C, 30 samples each |
-| dcgain_hot_fast | as dcgain_hot, on fast | −0.14 to +0.29 dB | fast, 30 samples |
-| offset | within ±90 mV, 3σ of 30 samples | −66.5 to +64.5 mV (slow) | every corner, 30 samples each |
-| offset_hot | within ±90 mV, 3σ at 70 C | −76.9 to +81.2 mV (slow) | tt and slow at 70 C |
-| thd | at most 1 % at 150 mV peak, 1 kHz | 0.30 to 0.48 % (slow) | every corner |
-| noise | at most 3 mV rms, 10 Hz to 5 kHz | 0.38 to 0.48 mV rms (fast) | every corner |
-| power | at most 160 uW at tt, Iset 4 uA | 76.5 uW | tt |
-| func_typ | 20 kHz tone at least 22 dB below the 1 kHz tone | 24.0 dB | tt |
-| func | 1 kHz tone gain within ±1 dB | −0.42 (fast) to −0.30 dB | every corner |
-| follower_pm | OTA3 loop phase margin at least 60° | 90.0 to 90.2° | every corner |
-| startup | vo settled within 20 mV in at most 100 ms | 0.111 to 0.116 ms | every corner |
-| model_f0 | real-number model f0 within ±3 % of the transistors at Iset 4 uA | −1.02 (slow) to −0.55 % (tt) | every corner, in the CI run below |
-| tune_ratio (stretch) | f0 at Iset 8 uA over f0 at Iset 1 uA at least 4 | 4.60 (slow) to 4.71 | every corner |
+| f0_typ | 4750 to 5250 Hz at tt | 4937 Hz | tt |
+| f0 | 3750 to 6250 Hz | 4283 (slow, 70 C) to 5716 Hz (fast, 0 C) | every corner at 0 and 70 C |
+| q_err | within ±10 %, 3σ of 30 samples | −0.43 to +2.00 % | every corner, 30 samples each |
+| q_err_hot | within ±10 %, 3σ of 30 samples at 70 C | −0.17 to +1.55 % | tt and slow at 70 C |
+| q_err_cold | within ±10 % at 0 C | +1.04 to +1.84 % | every corner at 0 C |
+| dcgain_hot | within ±2 dB of the 500 Hz gain, 3σ at 70 C | −0.66 (slow) to +0.20 dB | tt and slow at 70 C, 30 samples each |
+| dcgain_hot_fast | as dcgain_hot, on fast | −0.12 to +0.20 dB | fast, 30 samples |
+| offset | within ±90 mV, 3σ of 30 samples | −47.2 (slow) to +46.2 mV (fast) | every corner, 30 samples each |
+| offset_hot | within ±90 mV, 3σ at 70 C | −61.6 to +63.6 mV (slow) | tt and slow at 70 C |
+| thd | at most 1 % at 150 mV peak, 1 kHz | 0.29 to 0.39 % (slow) | every corner |
+| noise | at most 3 mV rms, 10 Hz to 5 kHz | 0.29 to 0.42 mV rms (fast) | every corner |
+| power | at most 160 uW at tt, Iset 4 uA | 84.8 uW | tt |
+| func_typ | 20 kHz tone at least 22 dB below the 1 kHz tone | 24.1 dB | tt |
+| func | 1 kHz tone gain within ±1 dB | −0.31 (fast) to −0.19 dB | every corner |
+| follower_pm | OTA3 loop phase margin at least 60° | 81.4 (fast) to 82.7° | every corner |
+| startup | vo settled within 20 mV in at most 100 ms, every bulk within 30 mV and each OTA's two bulks within 5 mV at 300 ms | 0.105 to 0.181 ms (slow) | every corner |
+| model_f0 | real-number model f0 within ±3 % of the transistors at Iset 4 uA | −0.67 (fast) to −0.03 % | every corner |
+| tune_ratio (stretch) | f0 at Iset 8 uA over f0 at Iset 1 uA at least 4 | 4.61 (slow) to 4.70 | every corner |
 | tune_monotonic (stretch) | f0 rises at every Iset step | rises at every step | every corner |
-| dynamic_range (stretch) | at least 40 dB at tt | 52.1 dB | tt |
-| tone_dcgain (own row) | DC gain shift within ±2 dB under a 100 mV, 20 kHz tone | −0.013 (tt) to +0.005 dB | tt and fast |
-| q_err_tuning (own row) | Q within ±10 % at Iset 1 and 8 uA | −4.11 (fast) to −1.46 % | every corner |
-| late_bias (own row) | vo settled within 20 mV at most 100 ms after late bias | 0 to 0.008 ms | every corner |
+| dynamic_range (stretch) | at least 40 dB at tt | 54.0 dB | tt |
+| tone_dcgain (own row) | DC gain shift within ±2 dB under a 100 mV, 20 kHz tone | −0.151 (tt) to −0.009 dB | tt and fast |
+| q_err_tuning (own row) | Q within ±10 % at Iset 1 and 8 uA | −3.26 (fast) to +1.24 % | every corner |
+| q_err_10pf (own row) | Q within ±10 % with 10 pF on vo | +3.27 to +3.74 % | every corner |
+| f0_10pf (own row) | f0 within 3750 to 6250 Hz with 10 pF on vo | 4651 (slow) to 5307 Hz | every corner |
+| late_bias (own row) | vo settled within 20 mV at most 100 ms after late bias | 0.0106 to 0.0113 ms | every corner |
+| model_f0_iset1 (own row) | model f0 within ±3 % of the transistors at Iset 1 uA | −1.55 (fast) to −0.08 % | every corner |
+| model_f0_iset8 (own row) | model f0 within ±3 % of the transistors at Iset 8 uA | −0.45 (fast) to −0.14 % | every corner |
+| q_formula_err (own row) | sqrt(gm1 C2 / (gm2 C1)) within ±5 % of 0.7071 | +1.24 to +1.58 % | every corner |
 
 The corners are tt (1.0 V, 27 C), slow (ss, 0.95 V, 0 C, wcs passives) and fast (ff, 1.1 V,
-70 C, bcs passives), with the temperature ends that each row names. The model_f0 row comes from
-the sign-off run inside the clean-clone CI run of 2026-12-25 at 12:24 UTC (commit "Real-number
-model of the biquad ..."), which gives every other figure above value for value; its verdict
-is SIGNOFF PASS for lowmibq and for lowmibq_core, with both planted circuit faults and the
-layout fault caught; that CI run took 39.2 minutes. signoff/pending holds two 'tool:' rows, the
-output stacks' margin budget at fast and the known-answer test of the model bench's capacitance
-reading, which is not built, each with its reason. `make crossings` (2026-12-25, core
-extracted, 30 mismatch samples for the cold DC gain rows) ran the ac bench at ten corner
-crossings that the configured corners leave out, both pairings of MOS and MIM corners and the
-ends of the tuning range at slow and fast among them. Every ac row is met there: f0 4487 Hz
-(ff MOS, wcs MIM, 70 C) to 5722 Hz, Q error −2.05 to +0.59 % (−0.63 % at ff, 70 C and Iset
-1 uA, where the first cut read +20.8 %), DC gain within −0.42 to +0.42 dB. The output stacks of
-OTA3 and OTA4 keep only 14.6 to 25.9 mV of vds − vdsat at the fast crossings, short of the
-plan's 30 mV budget, which signoff/pending lists; it is not a row of the specification.
+70 C, bcs passives), with the temperature ends that each row names. In that sign-off run the
+startup bench at slow stopped on its bulk band (then 5 mV on every bulk: the bulks' common part
+sat 21 to 25 mV low at 300 ms) and the late bench at slow on a time step of 6e-17 s; the band is
+now 30 mV on every bulk and 5 mV between each OTA's two bulks, and the late deck takes the
+startup deck's charge tolerance. The startup and late_bias figures at slow come from `signoff
+sim` runs of the mended decks (2026-12-25, 17:58 UTC), and at tt and fast from the sign-off run.
 
-The drawn core, 152,226 um² (312.9 x 486.5 um, from the layout script's build), with OTA1 above the
-common-centroid C array and OTA2 its mirror image below:
+With 10 pF on vo Q reads +3.27 to +3.74 %, and with iset3 at 1 uA and the other pins at 4 uA the
+ac bench reads +4.06 % at tt (schematic), where the landed filter read +13.9 % and +20.6 %. THD
+on 30 mismatch samples (`make thd_mismatch`, schematic) reads 0.32 to 0.63 % at slow and 0 C but
+0.41 to 2.43 % at slow and 70 C, with 11 samples above 1 %; that case is open in
+signoff/pending. signoff/pending also holds two 'tool:' rows and the output stacks' margin budget
+at fast, each with its reason.
+
+The drawn core, 149,071 um² (308.7 x 482.9 um, from the layout script's build), with OTA1 above
+the common-centroid C array and OTA2 its mirror image below:
 
 ![layout of lowmibq_core](doc/img/layout.png)
 
@@ -96,7 +102,8 @@ common-centroid C array and OTA2 its mirror image below:
 
 The project needs `signoff` (the sign-off command), ngspice 45 with OSDI, Icarus Verilog (iverilog
 and vvp, with -g2012), python3 (3.11 or later) with the klayout module, make and the IHP SG13G2
-kit under `$PDK_ROOT/ihp-sg13g2`.
+kit under `$PDK_ROOT/ihp-sg13g2`. The datasheet plots and their tests use matplotlib, which
+`make unit` installs from PyPI into build/venv-plot.
 
 ```
 make demo
@@ -109,7 +116,7 @@ passband gain (`gain_1k_db`); it took 2 min 51 s here on 2026-12-25, most of it 
 transient. `make test` passes the tests: it checks the generated C array netlist, draws the
 core, measures the drawn rules of the specification (LU.b and the wide-metal spacings) with
 scripts/rules.py, runs the project's own unit tests, then `signoff run` on each configuration
-in signoff/, and prints signoff/pending. Only `SIGNOFF PASS` on the last line of a sign-off run
+in signoff/, and prints signoff/pending once. Only `SIGNOFF PASS` on the last line of a sign-off run
 means that a design is signed off; `SIGNOFF OPEN` means that everything that fails is listed in
 signoff/pending, and `SIGNOFF FAIL` that something unlisted failed.
 
@@ -124,7 +131,13 @@ signoff/pending, and `SIGNOFF FAIL` that something unlisted failed.
 | `make inner_wells` | the schematic's ac and tune benches at every corner with and without the stacks' inner well junctions |
 | `make divider_weight` | OTA1's divider weight and Q with the mended divider and the first cut's |
 | `make model_records` | on the real-number model, with the parameters fitted in the last sign-off run: THD against amplitude at 1 kHz, f0 over 0 to 70 C at Iset 1, 2, 4 and 8 uA, in build/records/model |
-| `make datasheet_plots` | doc/img/response.png, tuning.png, noise.png and thd.png from the last sign-off run and the model's record |
+| `make datasheet_plots` | doc/img/response.png, tuning.png, noise.png and thd.png from the last sign-off run and the model's record, drawn with matplotlib |
+| `make loads` | the ac bench at tt with 2 and 10 pF on vo, and with iset3 at 1 uA and the other pins at 4 uA, core extracted |
+| `make thd_mismatch` | the thd bench on 30 mismatch samples at slow and at slow and 70 C, each run printing its part's offset, core extracted (`SAMPLES=N`) |
+| `make offset_parts` | OTA1's input offset split into its matched pairs at tt, slow, slow and 70 C, and fast, by scripts/offset_parts.py |
+| `make model_thd` | the model's THD at 150 mV against the thd bench's at every corner, in build/model_thd/table.md |
+| `make tolerances` | thd, tone and ac at tt and fast solved again at reltol 1e-4 and vntol 1e-6, in a copy of the project without the benches' eased tolerances |
+| `make venv-plot` | the virtual environment with matplotlib |
 | `make clean` | removes build/ |
 
 ## Ports

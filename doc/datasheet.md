@@ -11,10 +11,10 @@ signal is taken about it.
 ## Block diagram
 
 ```
-          +------+  v1         +------+  v2         +------+
- vin -->--|+     |------+------|+     |------+------|+     |------+---------> vo
-       +--|- OTA1|      |   +--|- OTA2|      |   +--|- OTA3|      |
-       |  +------+     C1   |  +------+     C2   |  +------+      |
+          +------+  v1         +------+  v2         +----------+
+ vin -->--|+     |------+------|+     |------+------|+         |--+---------> vo
+       +--|- OTA1|      |   +--|- OTA2|      |   +--|- OTA3 x2 |  |
+       |  +------+     C1   |  +------+     C2   |  |+---------+  |
        |                |   |                |   |   fb ----------+
        +----------------+---+----------------+---+--------- vo ---+
                        vss                  vss                   |
@@ -26,17 +26,21 @@ signal is taken about it.
 ```
 
 OTA1 integrates gm1 (vin − vo) onto the grounded C1, OTA2 integrates gm2 (v1 − vo) onto C2, and
-OTA3 buffers v2 onto vo as a unity-gain follower. The transfer is
+OTA3 buffers v2 onto vo as a unity-gain follower. OTA3 is two MI-OTAs in parallel with v2 and vo
+on every input, so its unity-gain frequency (about 214 kHz at tt with 2 pF on vo) sits far above
+f0 and Q follows C2/C1. C1 is 28 and C2 is 14 units of 36.4 um. The transfer is
 
 vo/vin = gm1 gm2 / (s² C1 C2 + s C1 gm2 + gm1 gm2),
 
 so 2π f0 = sqrt(gm1 gm2 / (C1 C2)) and Q = sqrt(gm1 C2 / (gm2 C1)). Each OTA's gm follows its
-own bias current, so f0 follows Iset while Q depends only on the ratio of gm1 to gm2. OTA4
+own bias current, so f0 follows Iset while Q depends on the ratio of gm1 to gm2 and of C2 to C1;
+OTA3's pole still lifts Q by a few percent, more with a larger vo load or a smaller iset3. OTA4
 gives two transadmittance copies of the output, io1 = +gm4 (vo − vcm) and io2 = −gm4 (vo − vcm).
 
 The core (OTA1, OTA2, C1 and C2) is drawn from the kit's PCells, with OTA1 above a
-common-centroid C array and OTA2 its mirror image below. It measures 312.9 x 486.5 um
-(152,226 um²).
+common-centroid C array and OTA2 its mirror image below. It measures 308.7 x 482.9 um
+(149,071 um²). The sinks and the loads of each MI-OTA are drawn as common-centroid A B B A rows
+of single fingers on the OTA's axis.
 
 ![layout of lowmibq_core](img/layout.png)
 
@@ -49,8 +53,8 @@ Ports of the subcircuit `lowmibq`, in order.
 | vdd | supply | 0.95 to 1.1 V |
 | vss | supply | ground |
 | vin | input | signal input, taken about vcm |
-| vcm | input | signal ground at vdd/2, from an external source |
-| vo | output | low-pass output about vcm, for a load of 2 pF |
+| vcm | input | signal ground at vdd/2, from an external source that supplies about 2 uA into the pin |
+| vo | output | low-pass output about vcm, for a load of 2 to 10 pF |
 | io1 | output | current +gm4 (vo − vcm) |
 | io2 | output | current −gm4 (vo − vcm) |
 | iset1 | input | bias current of OTA1, sunk from vdd, 1 to 8 uA (4 uA nominal) |
@@ -68,20 +72,23 @@ Ports of the subcircuit `lowmibq`, in order.
 | Bias current iset1 to iset4 | 1 | 4 | 8 | uA |
 | Reference current iref | | 1 | | uA |
 | Signal ground vcm, from an external source | | vdd/2 | | V |
-| Load capacitance on vo | | 2 | | pF |
+| Current drawn from vcm (input-gate replica) | | 2 | | uA |
+| Load capacitance on vo | | 2 | 10 | pF |
 
 ## Electrical characteristics
 
-Every figure in this section but the model_f0 row comes from one sign-off run, `make signoff` of 2026-12-25 at
-10:07 UTC (commit "Cascodes and loads of the drawn MI-OTA as single fingers"). In each run of it
-the core is the extraction of its drawn layout, while OTA3, OTA4 and the bias tree are the
-schematic, since they have no layout. The Runs column names the run folders under
-build/signoff/lowmibq/spec/ that give the minimum, the typical and the maximum figure.
+Every figure in this section comes from one sign-off run, `make signoff` of 2026-12-25, 17:12 to
+17:57 UTC, except the startup and late-bias figures at slow, which come from `signoff sim` runs of
+the mended startup and late decks at 17:58 UTC (the sign-off run's decks stopped there, see the
+design notes). In each run the core is the extraction of its drawn layout, while OTA3, OTA4 and
+the bias tree are the schematic, since they have no layout. The Runs column names the run folders
+under build/signoff/lowmibq/spec/ that give the minimum, the typical and the maximum figure.
 
 The runs share these test conditions. All four iset pins carry the same current, 4 uA unless the
 row names another, and iref carries 1 uA. Each of these current sources has 100 MΩ beside it
 from vdd. vcm is driven from an ideal vdd/2 source through 1 kΩ, and vin is driven through
-10 kΩ. vo is loaded with 2 pF to ground, and io1 and io2 with 10 kΩ each to vcm.
+10 kΩ. vo is loaded with 2 pF to ground unless the row names 10 pF, and io1 and io2 with 10 kΩ
+each to vcm.
 
 The corners are tt (1.0 V, 27 C), slow (ss MOS, wcs passives, 0.95 V, 0 C) and fast (ff MOS, bcs
 passives, 1.1 V, 70 C), and a row may add the other end of 0 to 70 C. Typ is the tt corner at
@@ -90,29 +97,41 @@ minus and plus 3σ of 30 samples.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Runs (min, typ, max) | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Natural frequency f0 | every corner at 0 and 70 C | 4238 | 4911 | 5722 | Hz | 4750 to 5250 at tt, 3750 to 6250 elsewhere | ac/slow_temp_70, ac/tt, ac/fast_temp_0 | extracted core |
-| Q error against 0.7071 | every corner, tt and slow also at 70 C, 30 samples each, and every corner at 0 C | −3.17 | −1.40 | +0.14 | % | ±10 | ac/slow_temp_70_sample_*, ac/tt, ac/fast_sample_* | extracted core |
-| Q error at the ends of the tuning range | worse of Iset 1 and 8 uA, every corner | −4.11 | −1.46 | −1.46 | % | ±10 | tune/fast, tune/tt, tune/tt | extracted core |
-| DC gain against the 500 Hz gain | 70 C, tt, slow and fast, 30 samples each | −0.77 | −0.03 | +0.31 | dB | ±2 | ac/slow_temp_70_sample_*, ac/tt, ac/tt_temp_70_sample_* | extracted core |
-| Gain at 1 kHz | transient two-tone run, every corner | −0.42 | −0.30 | −0.30 | dB | ±1 | func/fast, func/tt, func/tt | extracted core |
-| 20 kHz tone below the 1 kHz tone | transient two-tone run, tt | | 24.0 | | dB | at least 22 | func/tt | extracted core |
-| Output offset vo − vcm | vin at vcm, untrimmed, every corner, tt and slow also at 70 C, 30 samples each | −76.9 | +1.7 | +81.2 | mV | ±90 | ac/slow_temp_70_sample_*, ac/tt, ac/slow_temp_70_sample_* | extracted core |
-| THD | 150 mV peak at 1 kHz, every corner | 0.30 | 0.30 | 0.48 | % | at most 1 | thd/fast, thd/tt, thd/slow | extracted core |
-| Output noise | integrated from 10 Hz to 5 kHz, every corner | 0.38 | 0.42 | 0.48 | mV rms | at most 3 | noise/slow, noise/tt, noise/fast | extracted core |
-| Dynamic range (stretch) | rms input at 1 % THD over the output noise, tt | | 52.1 | | dB | at least 40 | dr/tt | extracted core |
-| Supply power | idle, iset and iref currents counted as drawn from vdd, tt | | 76.5 | | uW | at most 160 | power/tt | extracted core |
-| Tuning ratio (stretch) | f0 at Iset 8 uA over f0 at Iset 1 uA, every corner | 4.60 | 4.67 | 4.71 | | at least 4 | tune/slow, tune/tt, tune/fast | extracted core |
+| Natural frequency f0 | every corner at 0 and 70 C | 4283 | 4937 | 5716 | Hz | 4750 to 5250 at tt, 3750 to 6250 elsewhere | ac/slow_temp_70, ac/tt, ac/fast_temp_0 | extracted core |
+| Natural frequency f0, 10 pF on vo | every corner | 4651 | 4934 | 5307 | Hz | 3750 to 6250 | ac/slow_cload_10p, ac/tt_cload_10p, ac/fast_cload_10p | extracted core |
+| Q error against 0.7071 | every corner, tt and slow also at 70 C, 30 samples each, and every corner at 0 C | −0.43 | +1.27 | +2.00 | % | ±10 | ac/fast_sample_*, ac/tt, ac/tt_sample_* | extracted core |
+| Q error, 10 pF on vo | every corner | +3.27 | +3.74 | +3.74 | % | ±10 | ac/slow_cload_10p, ac/tt_cload_10p, ac/tt_cload_10p | extracted core |
+| Q error at the ends of the tuning range | worse of Iset 1 and 8 uA, every corner | −3.26 | +1.24 | +1.24 | % | ±10 | tune/fast, tune/tt, tune/tt | extracted core |
+| Q from sqrt(gm1 C2 / (gm2 C1)) against 0.7071 | gm and node capacitances measured by the model bench, every corner | +1.24 | +1.40 | +1.58 | % | ±5 | model/slow, model/tt, model/fast | extracted core |
+| DC gain against the 500 Hz gain | 70 C, tt, slow and fast, 30 samples each | −0.66 | −0.04 | +0.20 | dB | ±2 | ac/slow_temp_70_sample_*, ac/tt, ac/fast_sample_* | extracted core |
+| Gain at 1 kHz | transient two-tone run, every corner | −0.31 | −0.19 | −0.19 | dB | ±1 | func/fast, func/tt, func/tt | extracted core |
+| 20 kHz tone below the 1 kHz tone | transient two-tone run, tt | | 24.1 | | dB | at least 22 | func/tt | extracted core |
+| Output offset vo − vcm | vin at vcm, untrimmed, every corner, tt and slow also at 70 C, 30 samples each | −61.6 | +0.8 | +63.6 | mV | ±90 | ac/slow_temp_70_sample_*, ac/tt, ac/slow_temp_70_sample_* | extracted core |
+| THD | 150 mV peak at 1 kHz, every corner | 0.29 | 0.30 | 0.39 | % | at most 1 | thd/fast, thd/tt, thd/slow | extracted core |
+| Output noise | integrated from 10 Hz to 5 kHz, every corner | 0.29 | 0.34 | 0.42 | mV rms | at most 3 | noise/slow, noise/tt, noise/fast | extracted core |
+| Dynamic range (stretch) | rms input at 1 % THD over the output noise, tt | | 54.0 | | dB | at least 40 | dr/tt | extracted core |
+| Supply power | idle, iset and iref currents counted as drawn from vdd, tt | | 84.8 | | uW | at most 160 | power/tt | extracted core |
+| Tuning ratio (stretch) | f0 at Iset 8 uA over f0 at Iset 1 uA, every corner | 4.61 | 4.70 | 4.70 | | at least 4 | tune/slow, tune/tt, tune/fast | extracted core |
 | Tuning monotonic (stretch) | f0 at Iset 1, 2, 4 and 8 uA, every corner | | rises at every step | | | rises at every step | tune/tt, tune/slow, tune/fast | extracted core |
-| OTA3 loop phase margin | 2 pF load, every corner | 90.0 | 90.0 | 90.2 | ° | at least 60 | loop/tt, loop/tt, loop/fast | extracted core |
-| Start-up time | vo within 20 mV of its operating point after a 10 us ramp of supply, vcm and bias, every corner | 0.111 | 0.114 | 0.116 | ms | at most 100 | startup/fast, startup/tt, startup/slow | extracted core |
-| Settling after late bias | iset and iref arrive 100 ms after the supply, vo within 20 mV, every corner | 0 | 0.008 | 0.008 | ms | at most 100 | late/slow, late/tt, late/tt | extracted core |
-| DC gain shift under a stopband tone | vin at vcm + 20 mV with a 100 mV peak, 20 kHz tone, tt and fast | −0.013 | −0.013 | +0.005 | dB | ±2 | tone/tt, tone/tt, tone/fast | extracted core |
-| Model f0 against the transistors | real-number model's f0 at Iset 4 uA against the transistors' at the same corner, parameters from that corner's block runs | −1.02 | −0.55 | −0.55 | % | ±3 | model/slow, model/tt, model/tt of the CI run | model against extracted core |
+| OTA3 loop phase margin | 2 pF load, every corner | 81.4 | 82.2 | 82.7 | ° | at least 60 | loop/fast, loop/tt, loop/slow | extracted core |
+| Start-up time | vo within 20 mV of its operating point after a 10 us ramp of supply, vcm and bias, every bulk within 30 mV and each OTA's two bulks within 5 mV at 300 ms, every corner | 0.105 | 0.172 | 0.181 | ms | at most 100 | startup/fast, startup/tt, startup/slow of the 17:58 run | extracted core |
+| Settling after late bias | iset and iref arrive 100 ms after the supply, vo within 20 mV, every corner | 0.0106 | 0.0111 | 0.0113 | ms | at most 100 | late/slow of the 17:58 run, late/tt, late/fast | extracted core |
+| DC gain shift under a stopband tone | vin at vcm + 20 mV with a 100 mV peak, 20 kHz tone, 2 ms from the operating point, tt and fast | −0.151 | −0.151 | −0.009 | dB | ±2 | tone/tt, tone/tt, tone/fast | extracted core |
+| Model f0 against the transistors, Iset 4 uA | parameters from that corner's block runs, every corner | −0.67 | −0.03 | −0.03 | % | ±3 | model/fast, model/tt, model/tt | model against extracted core |
+| Model f0 against the transistors, Iset 1 uA | as above | −1.55 | −0.08 | −0.08 | % | ±3 | model/fast, model/tt, model/tt | model against extracted core |
+| Model f0 against the transistors, Iset 8 uA | as above | −0.45 | −0.14 | −0.14 | % | ±3 | model/fast, model/tt, model/tt | model against extracted core |
 
-Rows marked stretch are the specification's stretch goals. The model_f0 row comes from the
-sign-off run inside the clean-clone CI run of 2026-12-25 (12:24 UTC, commit "Real-number model
-of the biquad ..."), whose other figures equal those above value for value. It reads −0.55 % at
-tt, −1.02 % at slow and −0.72 % at fast.
+Rows marked stretch are the specification's stretch goals. The Q error holds within ±10 % for a vo
+load up to 10 pF with iset3 at 4 uA, and for iset3 down to 1 uA with 2 pF (+4.69 % at tt, `make
+loads`, 2026-12-25, 18:14 UTC, core extracted); with 10 pF and iset3 at 1 uA together it reads
++12.65 % at tt, outside the limit, so iset3 must not be set below 4 uA with a vo load above 2 pF.
+At tt and 27 C the tone row's 2 ms run reads only the start of the bulks' shift, which settles in
+about 10 ms there (about 0.19 dB short of a settled run); at fast the bulks settle within the run.
+
+THD on 30 mismatch samples (`make thd_mismatch`, schematic, 2026-12-25) reads 0.32 to 0.63 % at
+slow and 0 C, growing with a positive output offset, and 0.41 to 2.43 % at slow and 70 C, where 11
+of the 30 samples exceed 1 %. The nominal part reads 0.58 % at slow and 70 C. That case is not
+yet mended and is listed in signoff/pending.
 
 ### f0 against Iset
 
@@ -122,23 +141,22 @@ f0 from its own sweep, so its figures at 4 uA differ from the ac bench's by less
 
 | Iset (uA) | tt, 27 C (Hz) | slow, 0 C (Hz) | fast, 70 C (Hz) |
 |---|---|---|---|
-| 1 | 1699 | 1599 | 1832 |
-| 2 | 2940 | 2763 | 3167 |
-| 4 | 4910 | 4604 | 5305 |
-| 8 | 7940 | 7348 | 8622 |
+| 1 | 1701 | 1612 | 1841 |
+| 2 | 2949 | 2788 | 3170 |
+| 4 | 4936 | 4653 | 5313 |
+| 8 | 8002 | 7432 | 8654 |
 
 ## Typical characteristics
 
-The plots are drawn by scripts/plot_datasheet.py (`make datasheet_plots`) from the data files
-that the ac, tune and noise benches write into their run folders, here those of the sign-off run
-inside the clean-clone CI run of 2026-12-25 (12:24 UTC), whose figures equal those of the table
-above. Each plot's title names its run folders and netlist. The THD plot is drawn from the
-model's record.
+The plots are drawn with matplotlib by scripts/plot_datasheet.py (`make datasheet_plots`) from
+the data files that the ac, tune and noise benches write into their run folders, here those of
+the sign-off run above. Each plot's title names its run folders and netlist. The THD plot is
+drawn from the model's record.
 
 ### Magnitude response
 
-vo/vin from 10 Hz to 20 kHz at Iset 4 uA, from the ac bench. The gain at 20 kHz is −24.3 dB at
-tt, −25.5 dB at slow and −22.9 dB at fast.
+vo/vin from 10 Hz to 20 kHz at Iset 4 uA, from the ac bench. The gain at 20 kHz is −24.2 dB at
+tt, −25.3 dB at slow and −23.1 dB at fast.
 
 ![magnitude response at the three corners](img/response.png)
 
@@ -152,71 +170,85 @@ above.
 ### Output noise
 
 Output noise density at vo from 10 Hz to 5 kHz at Iset 4 uA, from the noise bench. At 1 kHz it
-reads 4.7 uV/sqrt(Hz) at tt and slow and 6.1 uV/sqrt(Hz) at fast.
+reads 3.8 uV/sqrt(Hz) at tt, 3.7 uV/sqrt(Hz) at slow and 5.4 uV/sqrt(Hz) at fast.
 
 ![output noise density at the three corners](img/noise.png)
 
 ### THD against input amplitude (model)
 
 THD of vo at 1 kHz against the input's peak amplitude, from the real-number model at tt with the
-parameters that the model bench fitted at tt in the CI run above (`make model_records`, step
-100 ns). The model's distortion comes from the tanh limit of each OTA, whose linear range
-VLIN_V is a parameter left at 0.15 V and not fitted to the transistors. At 150 mV the model reads
-0.25 % at tt, 0.30 % at slow and 0.19 % at fast, where the transistors' thd row reads 0.30 %,
-0.48 % and 0.30 %.
+parameters that the model bench fitted at tt in the sign-off run above (`make model_records`,
+step 100 ns). The model's distortion terms (the common-mode slope of gm and the output-swing
+terms of OTA1 and OTA2) are fitted at 150 mV, where the model reads 0.29 % at tt, 0.37 % at slow
+and 0.28 % at fast against 0.30, 0.39 and 0.29 % for the transistors' thd row. The model has no
+clipping: above about 200 mV the transistors' THD rises faster, and the dr run reaches 1 % at
+0.24 V peak at tt, where the model reads about 0.47 %.
 
 ![THD against amplitude, model](img/thd.png)
 
 | Amplitude (mV peak) | 100 | 150 | 200 | 300 |
 |---|---|---|---|---|
-| THD at tt, model (%) | 0.11 | 0.25 | 0.45 | 1.13 |
-| THD at slow, model (%) | 0.13 | 0.30 | 0.55 | 1.37 |
-| THD at fast, model (%) | 0.08 | 0.19 | 0.36 | 0.88 |
+| THD at tt, model (%) | 0.20 | 0.29 | 0.39 | 0.59 |
+| THD at slow, model (%) | 0.24 | 0.37 | 0.52 | 0.88 |
+| THD at fast, model (%) | 0.19 | 0.28 | 0.37 | 0.56 |
 
 ### f0 over temperature (model)
 
 f0 from the real-number model over 0 to 70 C, with all four iset pins at one current and each
 corner's fitted parameters (`make model_records`, the same run). Against the transistors the
-model agrees within the model_f0 row at 4 uA, and reads 2.2 to 3.6 % high at 1 and 8 uA (tune
-runs above at each corner's own temperature), because gm(Iset) is fitted as one power law.
+model agrees within −1.55 to −0.03 % at Iset 1, 4 and 8 uA at each corner's own temperature
+(model rows above).
 
 | Corner | Temperature (C) | 1 uA (Hz) | 2 uA (Hz) | 4 uA (Hz) | 8 uA (Hz) |
 |---|---|---|---|---|---|
-| tt | 0 | 1805 | 3021 | 5060 | 8483 |
-| tt | 27 | 1747 | 2924 | 4896 | 8205 |
-| tt | 70 | 1668 | 2790 | 4673 | 7832 |
-| slow | 0 | 1646 | 2741 | 4566 | 7612 |
-| slow | 27 | 1582 | 2635 | 4390 | 7318 |
-| slow | 70 | 1497 | 2492 | 4151 | 6919 |
-| fast | 0 | 2032 | 3412 | 5733 | 9646 |
-| fast | 27 | 1964 | 3298 | 5542 | 9321 |
-| fast | 70 | 1872 | 3143 | 5282 | 8883 |
+| tt | 0 | 1758 | 3050 | 5117 | 8304 |
+| tt | 27 | 1700 | 2949 | 4947 | 8029 |
+| tt | 70 | 1621 | 2812 | 4717 | 7654 |
+| slow | 0 | 1610 | 2792 | 4651 | 7444 |
+| slow | 27 | 1546 | 2681 | 4466 | 7147 |
+| slow | 70 | 1460 | 2531 | 4216 | 6747 |
+| fast | 0 | 1971 | 3415 | 5750 | 9406 |
+| fast | 27 | 1904 | 3300 | 5556 | 9087 |
+| fast | 70 | 1814 | 3143 | 5291 | 8654 |
 
 ## Real-number model
 
 model/lowmibq.sv models the filter for the chip's top-level simulations, with the ports of
 lowmibq as real values (volts and amperes). Two integrator states on C1 and C2 are driven by
-gm1 (vin − vo) and gm2 (v1 − vo), OTA3 is a follower with its pole gm3/CO, and each OTA's gm
-follows gm(Iset, T) = GM_REF_S (Iset/4 uA)^GM_EXP_ISET (T/T_ref)^GM_EXP_TEMP behind a tanh limit of
-its linear range. The passband gain and the DC offset are parameters, io1 and io2 are the
-copies ±gm4 (vo − vcm), and the integration step is the parameter STEP_NS. Below VDD_MIN_V the
-states rest at vcm. The model bench fits the parameters at each corner from the OTA block runs
-at Iset 1, 2, 4 and 8 uA and the two ends of 0 to 70 C, and measures the capacitances of v1, v2
-and vo in the filter at that corner; each run writes them to model_params.json in its folder.
+OTA1 and OTA2, OTA3 is a follower with its pole gm3/CO, and io1 and io2 are the copies
+±gm4 (vo − vcm). Each OTA's gm follows
+
+ln gm(Iset, T) = ln GM_REF_S + GM_EXP_ISET x + GM_CURV_ISET x² + GM_EXP_TEMP ln(T/T_ref), with
+x = ln(Iset/4 uA),
+
+and its current is gm [(1 + GM_CM_PER_V vc) VLIN_V tanh(vd/VLIN_V) + GO2_PER_V u² + GO3_PER_V2 u³],
+where vd is its differential input, vc its common-mode input about vcm and u its output about
+vcm (the u terms for OTA1 and OTA2). The passband gain and the DC offset are parameters, and the
+integration step is the parameter STEP_NS. Below VDD_MIN_V the states rest at vcm. The model
+bench fits the parameters at each corner from the OTA block runs at Iset 1, 2, 4 and 8 uA and the
+two ends of 0 to 70 C, a 150 mV, 1 kHz run of OTA1 with the filter's own inputs and output swing,
+and measures the capacitances of v1, v2 and vo in the filter at that corner; each run writes them
+to model_params.json in its folder. The table gives those of the sign-off run above. The model
+is compiled with `-I model`, because lowmibq.sv includes lowmibq_parameters.svh.
 
 | Parameter | tt | slow | fast | Unit |
 |---|---|---|---|---|
-| C1_F | 63.21 | 69.44 | 56.98 | pF |
-| C2_F | 25.96 | 28.50 | 23.43 | pF |
-| CO_F | 5.77 | 6.11 | 5.43 | pF |
-| GM_REF_S | 1.2421 | 1.2724 | 1.2081 | uS |
+| C1_F | 57.17 | 62.80 | 51.53 | pF |
+| C2_F | 29.39 | 32.20 | 26.59 | pF |
+| CO_F | 5.89 | 6.16 | 5.62 | pF |
+| GM_REF_S | 1.2703 | 1.3103 | 1.2270 | uS |
 | TEMP_REF_C | 27 | 0 | 70 | C |
-| GM_EXP_ISET | 0.742 | 0.734 | 0.747 |  |
-| GM_EXP_TEMP | -0.348 | -0.417 | -0.359 |  |
-| GM3_RATIO | 1.0000 | 0.9997 | 1.0000 |  |
-| GM4_RATIO | 0.9999 | 0.9998 | 0.9997 |  |
-| GAIN | 0.9728 | 0.9720 | 0.9599 |  |
-| VOS_V | 1.89 | -0.74 | 4.67 | mV |
+| GM_EXP_ISET | 0.720 | 0.705 | 0.728 |  |
+| GM_CURV_ISET | -0.0352 | -0.0422 | -0.0308 |  |
+| GM_EXP_TEMP | -0.356 | -0.429 | -0.363 |  |
+| GM3_RATIO | 5.999 | 5.997 | 5.997 |  |
+| GM4_RATIO | 0.9999 | 0.9994 | 0.9996 |  |
+| VLIN_V | 2.63 | 2.38 | 5.28 | V |
+| GM_CM_PER_V | -0.1310 | -0.1252 | -0.1347 | 1/V |
+| GO2_PER_V | 0.00850 | -0.01057 | 0.00998 | 1/V |
+| GO3_PER_V2 | -0.0233 | -0.1743 | -0.0066 | 1/V² |
+| GAIN | 0.9790 | 0.9786 | 0.9667 |  |
+| VOS_V | 0.92 | 1.76 | 3.40 | mV |
 
 ## Integration notes
 
@@ -227,18 +259,23 @@ vcm driven through 1 kΩ.
 
 **Bias pins.** iset1 to iset4 and iref take currents sunk from vdd, that is, each external
 current source runs from vdd into its pin. iref is 1 uA. Each iset pin sets the gm of its own OTA
-over 1 to 8 uA, and f0 scales with the four currents together by a factor of 4.60 to 4.71 over
-that range. Q depends on the ratio of gm1 to gm2, so iset1 and iset2 must track each other. The
-characterization always drives the four iset pins with one current, and other combinations are
-not characterized. The bias currents count towards the supply power (about 17 uW of the
-76.5 uW at tt, 1.0 V and Iset 4 uA).
+over 1 to 8 uA, and f0 scales with the four currents together by a factor of 4.61 to 4.70 over
+that range. Q depends on the ratio of gm1 to gm2, so iset1 and iset2 must track each other.
+iset3 sets OTA3's pole: with 2 pF on vo it may go down to 1 uA, but with 10 pF it must stay at
+4 uA or more (see the notes below the table of electrical characteristics). Other combinations
+of the pins are not characterized. The bias currents count towards the supply power (about
+17 uW of the 84.8 uW at tt, 1.0 V and Iset 4 uA).
 
-**Load.** vo drives 2 pF, the sample capacitor of the next stage. OTA3's pole is gm3 over the
-capacitance at vo, and its loop keeps a phase margin of 90.0 to 90.2° with that load. io1 and
-io2 are current outputs and were loaded with 10 kΩ to vcm. vo carries an untrimmed offset of up
-to ±81 mV (3σ) from vcm, which a DC-coupled next stage must allow for.
+**Load.** vo drives 2 to 10 pF, the sample capacitor of the next stage. OTA3's pole is gm3 over
+the capacitance at vo, and its loop keeps a phase margin of 81.4 to 82.7° with 2 pF. The figures
+assume a steady load: the kick-back of a sampling next stage and vo's resettling after it are not
+simulated, and are the next stage's to budget. io1 and io2 are current outputs and were loaded
+with 10 kΩ to vcm. vo carries an untrimmed offset of up to ±64 mV (3σ) from vcm, which a
+DC-coupled next stage must allow for.
 
 **Start-up.** With supply, vcm and bias currents ramping up together in 10 us, vo settles within
-20 mV of its operating point in 0.111 to 0.116 ms. The bulk bias through the pseudo-resistors
-starts by itself. If iset and iref arrive 100 ms after the supply, vo settles within 0.008 ms of
-their arrival.
+20 mV of its operating point in 0.105 to 0.181 ms. The bulk bias through the pseudo-resistors
+starts by itself, but the bulks' common level starts low and creeps back with the stacks' time
+constant: at slow it is still 21 to 25 mV low at 300 ms, while each OTA's two bulks agree within
+1.6 mV, so vo is not moved. If iset and iref arrive 100 ms after the supply, vo settles within
+0.011 ms of their arrival.

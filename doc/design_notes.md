@@ -42,9 +42,9 @@ and the gain to about 25, for a passband gain near 0.96 (-0.34 dB).
 
 ## Q lift larger than planned
 
-With C2 7.7% below C1/2 the filter's Q read 7.6% high at tt: besides the pole of OTA3, the
-finite gain of every OTA adds to the lift. C2 is now 12 units against 28 for C1 (14% below
-C1/2), with the unit trimmed for f0.
+With C2 7.7% below C1/2 the filter's Q read 7.6% high at tt, and C2 was set further below C1/2
+to cancel the lift. That hid its cause, OTA3's pole, which moved Q with the vo load; the section
+"Q set by the output follower's pole" gives the fix, with C2 back at C1/2 (14 units against 28).
 
 ## gm basis
 
@@ -105,15 +105,26 @@ pseudo-resistor is now built from the second pair. With it the thd bench at fast
 4% of f0 (4906 to 4702 Hz at tt); the C unit is 35.1 um (35.9 before), and the ac bench at tt
 reads 4913 Hz.
 
-The rest was the simulator's. The integration of the tone leaves a DC error on the bulks that
-grows with the time step. With linear 16.3 GOhm resistors in place of the stacks, OTA1's bulk at
-tt read -2.99, -1.48 and -0.68 mV after 30 ms at steps of 1, 0.5 and 0.25 us, and vo -9.12,
--4.67 and -2.39 mV. Tighter tolerances (reltol 1e-4, vntol 1e-6, abstol 1e-15) gave the same
-figures at 1 us; the trapezoidal method gave -4.01 mV on the bulk. The error falls in
-proportion to the step, so the tone bench runs at 1 us and 0.5 us and extrapolates the DC levels
-to a zero step (2 x fine - coarse): from the two pairs of figures above, the extrapolated vo is
--0.22 and -0.11 mV. With the pseudo-resistor stacks, vo read -9.44 mV at 1 us and -4.87 mV at
-0.5 us, or -0.31 mV extrapolated.
+The rest was the simulator's. ngspice does not carry the current of a nonlinear junction
+capacitance as the time derivative of a charge, so a periodic swing leaves a mean current that
+grows with the time step and with the square of the tone's frequency. Driven at 0.5 V ± 50 mV and
+20 kHz, an n-well junction of the divider's size carried −0.32 pA at 1 us steps and −0.16 pA at
+0.5 us, where a linear capacitor carried none, and an sg13_lv_pmos junction did the same. The
+method (gear, trapezoidal, first-order gear), the tolerances (reltol 1e-3 to 1e-5, vntol 1e-3 to
+1e-9) and device bypass made no difference, and steps of 0.98, 1 and 1.02 us gave errors in
+proportion to the step. At tt the bulks are held only by the 16 GOhm stacks, and those currents
+moved vo by −10.0 mV after 30 ms at 1 us steps. The first tone bench therefore ran 30 ms at 1 us
+and at 0.5 us and extrapolated to a zero step, up to 25 minutes a run.
+
+The tone bench now starts the tone at the operating point and runs 2 ms at 0.05 us steps. It
+reads the shift over the last five tone periods, and gives no figure if vo moves by more than
+50 uV/ms. On one netlist (schematic, 2026-12-25) the same 2 ms window read −0.220, −0.166 and
+−0.138 dB at tt at steps of 0.2, 0.1 and 0.05 us, so the step's error at 0.05 us is about
+−0.03 dB at tt and −0.008 dB at fast. At fast the bulks settle in about 0.45 ms and the figure is
+complete (−0.005 dB against +0.0045 dB extrapolated from the 30 ms runs). At tt they settle in
+about 10 ms, so the 2 ms run reads only the start of their shift: −0.138 dB against +0.048 dB
+from the settled, extrapolated runs, about a tenth of the ±2 dB limit apart. A settled run at tt
+without extrapolation would need about an hour. The row's text says so.
 
 ## Operating points that failed at slow under mismatch
 
@@ -235,41 +246,235 @@ the grid centred on the transistors' f0, the planted fault in OTA2's bias branch
 filter's f0 to about 6.6 kHz while the model stayed near 4.9 kHz, outside the grid, and the bench
 gave no figure. The grid is now centred on the model's own ideal f0, gm over 2π sqrt(C1 C2).
 
+## Q set by the output follower's pole
+
+The sign-off run of the landed filter read Q within 1.4 % of 0.7071 at tt, but C2/C1 was 12/30
+units, so the specification's formula gave about 0.63. OTA3 drove vo with one divider input a
+side, and its unity-gain frequency (42.0 kHz, loop bench at tt, schematic) lifted the magnitude at
+the −90° point by about 11 %, so Q followed the vo load and iset3. The shortest run that shows it
+is the ac bench at tt with the vo load as a parameter (schematic, 2026-12-25):
+
+| Circuit | Q error, 2 pF | Q error, 10 pF | f0, 2 pF | OTA3 unity gain (loop bench) |
+|---|---|---|---|---|
+| C1 30, C2 12 units, OTA3 one input a side | −1.34 % | +14.19 % | 5011 Hz | 42.0 kHz |
+| C1 28, C2 14, OTA3 three inputs a side | +1.56 % | +6.83 % | 5109 Hz | 119.4 kHz |
+| C1 28, C2 14, OTA3 two MI-OTAs, three inputs a side | +0.71 % | +3.24 % | 5076 Hz | 214.0 kHz |
+
+Joining OTA3's spare inputs to v2 and fb triples its bulk weight, and with it gm3, but that gave
+2.8 times the first unity-gain frequency. A second MI-OTA on the same bulks and bias lines, in
+parallel, doubles gm3 again for 8 uW at Iset 4 uA, and brings OTA3's pole to 5.1 times the first.
+Both OTAs' input plates on v2 and fb move with their bulks, so they load v2 and vo less than the
+one plate of the first cut did. C2 is now 14 units against 28 for C1, and the unit is 36.4 um for
+f0 near 4.92 kHz at tt with the core extracted. With iset3 at 1 uA and the other pins at 4 uA the
+ac bench reads a Q error of +4.06 % at tt (schematic), where the landed filter read +20.6 %.
+
+## OTA1's offset and its contributors
+
+The output offset is OTA1's input offset. scripts/offset_parts.py (`make offset_parts`) steps a
+source in series with each gate of the MI-OTA in turn by 10 mV, reads the change of the output
+current with the output held at vcm, and refers each device's spread from the kit's mismatch
+coefficients (3.9 mV um nmos and 2.2 mV um pmos in threshold, 0.5 and 0.33 % um in mobility) to
+vin through the OTA's dc transconductance. σ of OTA1's input offset, in mV, with each pair's
+share:
+
+| Sizes | Corner | σ | Sinks | Input pair | Loads | Tails | Rest |
+|---|---|---|---|---|---|---|---|
+| sinks 16u/12u, loads 18u/5u | tt | 23.67 | 19.49 | 9.94 | 8.81 | 1.92 | below 0.6 |
+| sinks 16u/12u, loads 18u/5u | slow, 70 C | 31.99 | 25.92 | 13.70 | 12.48 | 2.62 | below 0.9 |
+| sinks 16u/12u, loads 18u/5u | fast | 21.34 | 17.37 | 9.28 | 7.99 | 1.80 | below 0.6 |
+| sinks 32u/24u, loads 36u/10u | tt | 14.54 | 9.78 | 9.72 | 4.20 | 1.81 | below 0.6 |
+| sinks 32u/24u, loads 36u/10u | slow, 70 C | 21.04 | 13.76 | 14.33 | 6.33 | 2.63 | below 1.0 |
+| sinks 32u/24u, loads 36u/10u | fast | 13.80 | 9.05 | 9.45 | 3.98 | 1.77 | below 0.6 |
+
+The first rows are of the landed sizes (1 mV steps, 2026-12-25), and the sinks were two thirds of
+the variance. The sinks and loads are now four times the area at the same W/L, so their vdsat
+and the stacks' margins stay as they were (ota bench, within 1.3 mV at every corner), and the
+last rows come from `make offset_parts` on the final netlist (2026-12-25). The sign-off run reads
+the offset's 3σ at slow and 70 C as −61.6 to +63.6 mV (30 samples), where the landed filter read
+−76.9 to +81.2 mV, in line with 3 x 21.04 mV. At slow and 0 C the operating point with a
+degeneration gate moved failed, so the record leaves that corner out; the degeneration's share
+is below 0.01 mV at the other three. The input pair is now as large a term as the sinks; a
+further cut would join OTA1's spare divider inputs to vin and vo, which triples its weight, with
+its tails scaled down to keep gm1, and that needs a bias branch of its own for OTA1 and OTA2.
+
+## Sinks and loads drawn as matched pairs
+
+The kit's lv MOS is not width-additive across fingers: a 16u/12u nmos carries 19.94 uA as one
+finger and 17.51 uA as two at vgs 0.45 V and vds 0.3 V (tt), while two separate single-finger
+8u/12u devices in parallel carry exactly the 17.51 uA of one device with ng=2 (plain ngspice run).
+The sinks and loads are therefore ng=2 in the schematic and drawn as two single fingers each, in
+an A B B A row on the OTA's axis, and every nmos on a vbn line of the bias tree is the same ng=2
+device so the tree's ratios hold. At the larger sizes each 16u/24u sink finger is 24.7 um wide,
+so a pair of fingers between two ties left N+ about 26 um from a tie (LU.b); the row now has a
+ptap column beside every finger, and the load row an n-well tie column on the axis (LU.a).
+
+## THD over mismatch at the headroom corner
+
+At DC vo = vcm + Vos1, so a part's offset eats the output stacks' swing. `make thd_mismatch`
+runs the thd bench on 30 fixed-seed samples at slow (0.95 V, ss, wcs passives) at 0 C and at
+70 C, each run printing its part's mean output under the signal beside its THD (schematic,
+2026-12-25, final netlist). Every figure, THD in % and offset in mV:
+
+| Sample | THD, 0 C | Offset, 0 C | THD, 70 C | Offset, 70 C |
+|---|---|---|---|---|
+| 1 | 0.592 | +24.1 | 0.646 | +39.6 |
+| 2 | 0.337 | -18.5 | 0.987 | -18.7 |
+| 3 | 0.425 | +1.3 | 0.472 | +7.8 |
+| 4 | 0.411 | -12.1 | 0.433 | -14.0 |
+| 5 | 0.406 | -18.4 | 0.464 | -22.0 |
+| 6 | 0.432 | -11.2 | 0.679 | -17.4 |
+| 7 | 0.535 | +9.8 | 0.456 | +16.9 |
+| 8 | 0.336 | -31.8 | 2.297 | -39.0 |
+| 9 | 0.396 | +1.1 | 0.649 | +5.2 |
+| 10 | 0.315 | -33.7 | 1.321 | -40.9 |
+| 11 | 0.333 | -20.7 | 1.215 | -16.0 |
+| 12 | 0.385 | -15.0 | 2.435 | -14.3 |
+| 13 | 0.624 | +30.2 | 0.658 | +39.4 |
+| 14 | 0.450 | +7.3 | 0.473 | +12.3 |
+| 15 | 0.385 | -9.0 | 0.564 | -8.3 |
+| 16 | 0.360 | -5.1 | 1.369 | -4.8 |
+| 17 | 0.349 | -14.4 | 1.427 | -15.8 |
+| 18 | 0.422 | +4.1 | 0.578 | +3.7 |
+| 19 | 0.367 | -6.0 | 0.624 | -3.6 |
+| 20 | 0.628 | +19.5 | 0.505 | +16.2 |
+| 21 | 0.391 | +1.2 | 0.758 | +6.5 |
+| 22 | 0.357 | -22.1 | 1.885 | -20.0 |
+| 23 | 0.410 | -8.9 | 0.436 | -10.4 |
+| 24 | 0.329 | -23.0 | 1.325 | -32.1 |
+| 25 | 0.347 | -15.0 | 1.434 | -13.3 |
+| 26 | 0.469 | +9.0 | 0.451 | +10.9 |
+| 27 | 0.397 | +4.2 | 0.631 | +10.4 |
+| 28 | 0.363 | -6.1 | 1.053 | -11.1 |
+| 29 | 0.423 | +11.1 | 1.228 | +13.6 |
+| 30 | 0.494 | +11.3 | 0.413 | +12.1 |
+
+At 0 C THD reads 0.315 to 0.628 % (σ 0.084), and it grows with a positive offset, which squeezes
+the pmos side of the output stacks (0.62 % at +30 mV against about 0.4 % at zero). At 70 C it
+reads 0.413 to 2.435 % (σ 0.558), 11 of the 30 samples above 1 %, and it barely follows the
+offset; the nominal part reads 0.578 % there.
+
+The cause at 70 C is OTA1's nmos output cascode xm8, which leaves saturation at the trough of
+v1's swing. Sample 12's deck, rerun with every OTA's stack saved (schematic), puts v1's DC level
+64 mV below vcm and its swing from −207 to +84 mV, and xm8's vds − vdsat from 11 mV at rest to
+−90 mV at the trough, while OTA2's and OTA3's stacks go to −38 to −52 mV only at their peaks.
+At DC OTA2 holds v1 = vo + Vos2, so v1's level is OTA2's input offset on top of vo's; over the 30
+samples THD follows v1's DC level (correlation −0.89) far more than vo's (−0.58), and every
+sample with v1 more than about 25 mV below vcm reads 1 % or more. In sample 12, zeroing OTA2's
+mismatch group by group, its sinks give −24.3 mV of v1 − vo (−49.4 mV), its loads −14.0 mV and
+its pair −12.6 mV. From 0 to 70 C the cascode's vgs falls 50 mV while vcn holds, so the folding
+node rises 40 mV and xm8's low-side margin at vcm falls from 167 to 102 mV; at 0 C the pmos
+cascode xm10 is the tighter one instead.
+
+Three mends were tried on the schematic and not taken:
+- a different vcp bias. One diode-connected 2u/10u or 1u/10u pmos at Iset/2 shrank the corner
+  spread, but its drop followed Iset in strong inversion, and the diode-side cascode xm9 fell
+  to −104 to −205 mV at fast and Iset 4 to 8 uA. A replica of the load in triode (w 2u to 18u,
+  l 10u, gate on vcp) under a replica of the cascode (30u/3u) tracked the corners within about
+  10 mV but not Iset: at w 6u xm12 sat 20 mV inside triode at Iset 1 uA, at w 4u xm9 fell to
+  −61 mV at fast and 8 uA. Raising vcp left sample 12's THD unchanged (1.509 against 1.518 %),
+  since the pmos side is not the cause at 70 C;
+- wider vcn diodes, 2u/9u in place of 1.5u/9u, 31 mV lower vcn at slow and 70 C: samples 8, 10,
+  12 and 16 read 1.33, 0.67, 1.52 and 0.77 % (from 2.30, 1.32, 2.43 and 1.37 %) and the nominal
+  part 0.41 %, but the sinks' margin falls to 19 to 29 mV at tt and slow, below the 30 mV
+  budget, and samples 8 and 12 still clip;
+- 1.75u/9u diodes keep every sink margin at 31 mV or more, and read sample 12 at 1.85 %.
+At slow and 70 C the sink's vdsat (185 mV) and the cascode's (128 mV) keep v1 above vcm − 162 mV
+even with no sink margin, while sample 12's trough reaches vcm − 210 mV, so no bias alone can
+mend it. The levers left are in the MI-OTA: sinks with a lower vdsat, or less input offset in
+OTA2 (its sinks, loads and pair). The case stays open in signoff/pending.
+
+## The model's gm fit and its distortion
+
+A single power law in Iset read the model's f0 1.7 % high at Iset 1 and 8 uA and 1.6 % low at
+4 uA. gm is now fitted as ln gm = a + b x + c x² in x = ln(Iset/4 uA) over the block runs at 1, 2, 4
+and 8 uA, which leaves under 0.05 % at the four points. At tt the first fit also read
+GM_EXP_TEMP = −15.3: OTA1's block run at 70 C and Iset 1 uA had converged to vbn1 near −8e13 V
+with the pair off, and a fresh operating point gave the same state. With nodesets on the bias
+tree's lines near their tt values it converges to 0.41 uS with the bulk 10.6 mV below vcm; the
+block deck now sets them, steps Iset up at the first temperature and down at the second, and
+requires every bulk within 30 mV of vcm and gm to rise 1.2 to 2.2 times at each doubling of
+Iset. The block run of OTA3 drove one input of one MI-OTA, so GM3_RATIO read 1.00 after OTA3
+became two MI-OTAs on every input, where the filter's own reading gives 6.0; each block run now
+takes its OTA's wiring from the schematic files, and OTA3's block gm must agree with the gm read
+in the filter within 5 %.
+
+The model's tanh limit, fitted to the third harmonic of OTA1's block current (VLIN_V 2.4 to
+5.2 V), gave a THD of 0.0001 to 0.0009 % against 0.29 to 0.45 % for the thd bench, because the
+filter's distortion is not odd. With current probes on each OTA's output in a copy of the thd
+deck, the second harmonic at vo at tt (426 uV) splits into OTA1's 454 uV and OTA2's 138 uV, 80°
+apart, with the dividers and OTA3 below 40 uV. OTA1 sees 42 mV between its pins on about 147 mV
+of common mode, and the bulk-driven pair's gm falls by about 13 % per volt of common-mode input,
+so its current carries a vd·vc product; a common mode alone or a difference alone gives no
+second harmonic, which is why a single-input run could not see it. At slow the folded-cascode
+output adds third harmonic over its ±150 mV swing (0.126 % at vo). The model now carries a
+common-mode slope of gm (GM_CM_PER_V) and a second- and third-order term in the output swing
+(GO2_PER_V, GO3_PER_V2) for OTA1 and OTA2, each fitted per corner from the OTA1 block run.
+`make model_thd` (schematic, 2026-12-25) reads the model's THD at 150 mV within −0.7 % of the
+thd bench at tt (0.2896 against 0.2918 %), −11.2 % at slow (0.3557 against 0.4004 %) and −4.0 % at
+fast (0.2739 against 0.2853 %). The model bench's filter deck goes straight to source stepping
+for the operating points at the ends of the tuning range, where gmin stepping failed twice at
+slow before source stepping found the point; its run at slow fell from 582 to 316 s.
+
+## Solver tolerances
+
+benches/surroundings.spice eases reltol and vntol to 1e-3 for every analysis, over the
+configuration's reltol of 1e-4. With that line removed (a copy of the project, 2026-12-25, core
+extracted) the ac bench's operating point converged at 70 C on tt, ss and ff, but at slow (0 C)
+the ac and thd benches failed after about 13 minutes ("The operating point could not be simulated
+successfully"), so the easing stays. `make tolerances` solves the thd, tone and ac benches again
+at reltol 1e-4 and vntol 1e-6 at tt and at fast, in a copy of the project without the easing
+(2026-12-25, core extracted), against the sign-off run of the same day:
+
+| Figure | Corner | vntol 1e-6 | Eased (sign-off run) |
+|---|---|---|---|
+| thd_pct | fast | 0.288973 % | 0.288972 % |
+| offset under the signal | fast | 3.4532 mV | 3.4533 mV |
+| f0_hz | fast | 5313.6 Hz | 5313.6 Hz |
+| q_err_pct, 10 pF | fast | 3.4335 % | 3.4334 % |
+| dcgain_shift_db (tone) | fast | −0.0112 dB | −0.0089 dB |
+| dcgain_shift_db (tone) | tt | −0.1532 dB | −0.1514 dB |
+| ac and thd | tt | operating point failed | |
+
+Where both converge the figures agree to the last digits printed, and the tone row's figure
+moves by 0.002 dB against its ±2 dB; at tt the ac and thd benches' operating points fail without
+the easing as they do at slow. The worst-offset mismatch sample was not solved again.
+
 ## CPU time of the sign-off run
 
 The first cut's sign-off run spent 87% of 325 CPU-minutes in 187 ac runs, each solving three
 operating points with gmin stepping. The ac bench now solves one operating point and one sweep
 from 10 uHz, the stack nodes start from .nodeset values in pseudo_res, and the two configurations
-run side by side. The table is read from the folders of the sign-off run of 2026-12-25 (make
-signoff, 09:23 to 10:07 UTC, extracted core): each run is one ngspice thread, and its time is
-its log's last write less its deck's write. The 8 cores carried up to 8 runs of lowmibq at once,
-the core's configuration beside them and, in the first 15 minutes, up to two runs outside the
-sign-off run, so these are wall times of runs that shared cores, upper bounds on their CPU time.
+run side by side. The landed filter's CI run then took 36 to 41 minutes, because the tone row's
+two 30 ms transients (up to 25 minutes each) and the dr bisection (13 to 17 minutes) started after
+the ac runs. The tone bench now runs 2 ms from the operating point, and the dr bench three
+transients in place of eight, so the lock's order (dynamic_range and model_f0 first) starts the
+long runs beside the ac runs.
+
+`python3 scripts/run_times.py` reads each run's time from the sign-off run's folders: its
+folder's last write less its deck's write. The table is from `make signoff` of 2026-12-25,
+17:12 to 17:57 UTC (44.8 minutes of wall time), during which up to six other simulations of
+design work shared the 8 cores, so its times are upper bounds on the runs' CPU time.
 
 | Bench | Runs | Minutes, summed | Longest run (s) |
 |---|---|---|---|
-| ac | 157 | 110.4 | 242 |
-| tone | 2 | 47.9 | 1491 (fast) |
-| dr | 1 | 17.2 | 1032 (tt) |
-| late | 3 | 10.5 | 219 |
-| tune | 3 | 9.0 | 257 (slow) |
-| func | 3 | 8.0 | 172 |
-| startup | 3 | 7.8 | 169 |
-| thd | 3 | 7.0 | 147 |
-| loop | 3 | 5.3 | 164 |
-| noise | 3 | 2.3 | 53 |
-| power | 1 | 0.8 | 50 |
-| lowmibq_core's ac | 1 | 0.6 | 37 |
-| all | 183 | 226.8 | |
+| ac (lowmibq) | 160 | 151.8 | 131 (slow_temp_0) |
+| model (lowmibq) | 3 | 26.4 | 732 (slow) |
+| tune (lowmibq) | 3 | 20.2 | 773 (slow) |
+| tone (lowmibq) | 2 | 19.7 | 599 (fast) |
+| model (fault) | 3 | 11.8 | 290 (slow) |
+| dr (lowmibq) | 1 | 11.3 | 679 (tt) |
+| loop (lowmibq) | 3 | 10.4 | 441 (slow) |
+| func (lowmibq) | 3 | 10.2 | 252 (slow) |
+| startup (lowmibq) | 3 | 10.1 | 218 (slow) |
+| late (lowmibq) | 3 | 8.7 | 204 (tt) |
+| thd (lowmibq) | 3 | 8.2 | 174 (slow) |
+| noise (lowmibq) | 3 | 3.0 | 83 (slow) |
+| ac (lowmibq_core) | 1 | 1.5 | 90 (tt) |
+| power (lowmibq) | 1 | 1.1 | 67 (tt) |
+| ac (fault) | 1 | 0.6 | 37 (tt) |
+| all | 193 | 295.0 | |
 
-The run took 44 minutes of wall time. The ac runs came first; the tone run at fast started 18
-minutes in and ran 25 minutes, the last 10 of them alone. signoff starts the runs in the order of
-the rows, the locked rows first, so the tone runs of the project's row tone_dcgain follow the ac
-runs whatever the order of the benches in the configuration (a run with the tone bench listed
-first, the clean-clone CI run of 2026-12-25, started the ac runs first all the same). That CI run
-took 45.7 minutes of wall time (.ci/run, 2742 s), against the aim of 30: its sign-off run spent
-16 minutes in the ac runs, then the tone runs at tt and fast (about 24 minutes each) and the
-dr run (17 minutes) set the end. Its figures equal those of the run above, value for value.
-The clean-clone CI run with the model bench (2026-12-25, 12:24 UTC) took 39.2 minutes: the model
-bench ran 94 s at tt, 197 s at slow and 96 s at fast, the tone runs 1071 s at most and the dr
-run 783 s, and the 157 ac runs summed to 101 minutes, all while sharing the 8 cores.
+The ac runs averaged 57 s, against 39 s in the landed filter's CI run (101 minutes for 157
+runs); the filter now holds a second OTA3, and this run shared its cores with other work. The
+model bench's three filter operating points (Iset 4, 8 and 1 uA) and the tune bench at slow are
+the longest single runs; the tone runs now take 6 to 10 minutes where they took up to 25.
