@@ -12,7 +12,8 @@ says whether the fix is in the netlists and the layout (built) and whether the t
 covers it exists yet (pending). Figures in Status are from the sign-off run of 2026-12-25
 (make signoff, 17:12 to 17:57 UTC) with the core drawn and extracted, from ``signoff sim ota``
 of the same day for the MI-OTA's margins, and from ``make crossings`` with the core extracted,
-also of that day (CROSSINGNOTE).
+also of that day (``make crossings SAMPLES=0``, 18:40 UTC, without the mismatch samples of
+the cold DC gain rows).
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +75,7 @@ also of that day (CROSSINGNOTE).
      - serious
      - f0 centred at 4.92 kHz at tt, both pairings run by ``make crossings``, a crossing that
        misses becomes a locked corner.
-     - built, crossings run and recorded (f0 5454 Hz at ss MOS with bcs MIM at 0 C, 4487 Hz at ff MOS with wcs MIM at 70 C)
+     - built, crossings run and recorded (f0 5505 Hz at ss MOS with bcs MIM at 0 C, 4502 Hz at ff MOS with wcs MIM at 70 C)
      - f0 rows, ``make crossings``
    * - R8
      - The n-well junction (about 40 fF a well, 2.4 % of f0) has no plain kit diode and is lost
@@ -166,8 +167,8 @@ also of that day (CROSSINGNOTE).
      - serious
      - One operating point and one sweep from 10 uHz a run, .nodeset on the stack nodes inside
        pseudo_res, the two configurations side by side, and each bench's CPU time recorded.
-     - built (sign-off run 44.8 minutes of wall time while sharing the cores, 283 summed
-       run-minutes, 152 of them in 160 ac runs)
+     - built (clean-clone CI run 31.5 minutes of wall time, 186 summed run-minutes, 95 of them
+       in 160 ac runs; the aim of 30 minutes is missed by 1.5)
      - the wall time of .ci/run on a clean clone, in the closing note of the issue
    * - D4
      - The model's C1 and C2 must follow the cap corner.
@@ -186,7 +187,7 @@ also of that day (CROSSINGNOTE).
        vcm beside the bulk's own capacitance, 1 pF plates and 3u/1u pseudo-resistor pairs;
        shown by ``make divider_weight`` (design notes, "Q away from Butterworth at the low end
        of the tuning range and when hot").
-     - built (q_err_tuning −3.26 to +1.24 % at every corner; CROSSQ1)
+     - built (q_err_tuning −3.26 to +1.24 % at every corner; ``make crossings`` −1.08 % at ff, 70 C and Iset 1 uA)
      - the project's row q_err_tuning at every corner, the ac bench's flatness print,
        ``make crossings``, ``make divider_weight``
    * - D6
@@ -224,8 +225,8 @@ also of that day (CROSSINGNOTE).
      - minor
      - R9 corrected; tests/test_late.py; benches/surroundings.spice included by every deck;
        ``make demo`` runs the nominal ac and func at tt alone.
-     - built; ``make demo`` ran 2 min 51 s of wall time here (2026-12-25), above the aim of
-       about a minute: the func run's transient with the extracted core takes about 155 s alone
+     - built; ``make demo`` ran 1 min 59 s of wall time here (2026-12-25, 19:20 UTC), above the
+       aim of about a minute: the func run's transient with the extracted core takes most of it
      - the unit tests, ``make demo`` timed in the closing note of the issue
    * - F1
      - Q was set by OTA3's pole, not by C2/C1 (12/30 units, sqrt 0.632): the ac bench at tt read

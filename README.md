@@ -39,13 +39,16 @@ copies io1 and io2.
 
 ## Results
 
-Limits are the specification's locked rows and the project's own rows. Every figure below but
-startup and late_bias at slow is from one sign-off run, `make signoff` of 2026-12-25,
-17:12 to 17:57 UTC, with the core (OTA1, OTA2, C1 and C2) drawn by layout/lowmibq_core.py and
-extracted, inside a filter whose OTA3, OTA4 and bias tree are the schematic. signoff's own table
-calls these rows "met on the schematic", since those other blocks have no layout; its runs hold
-the extracted core (the run folders' cells.spice). lowmibq_core signs off alone in the same run
-with zero DRC errors, an LVS match and core_f0_typ 4937 Hz (SIGNOFF PASS).
+Limits are the specification's locked rows and the project's own rows. Every figure below is
+from the sign-off run inside the clean-clone CI run of 2026-12-25, 18:46 to 19:18 UTC (.ci/run,
+commit "Startup holds every bulk within 30 mV ..."), with the core (OTA1, OTA2, C1 and C2) drawn
+by layout/lowmibq_core.py and extracted, inside a filter whose OTA3, OTA4 and bias tree are the
+schematic. signoff's own table calls these rows "met on the schematic", since those other blocks
+have no layout; its runs hold the extracted core (the run folders' cells.spice). lowmibq_core
+signs off alone in the same run with zero DRC errors, an LVS match and core_f0_typ 4937 Hz, and
+both configurations end SIGNOFF PASS, with both circuit faults and the layout fault caught. The
+`make signoff` run of 17:12 UTC gave every figure value for value, except that its startup and
+late decks stopped at slow (design notes, "Bulks after start-up, and the late deck at slow").
 
 | Row | Limit | Figure | Corners of the run |
 |---|---|---|---|
@@ -79,19 +82,21 @@ with zero DRC errors, an LVS match and core_f0_typ 4937 Hz (SIGNOFF PASS).
 | q_formula_err (own row) | sqrt(gm1 C2 / (gm2 C1)) within ±5 % of 0.7071 | +1.24 to +1.58 % | every corner |
 
 The corners are tt (1.0 V, 27 C), slow (ss, 0.95 V, 0 C, wcs passives) and fast (ff, 1.1 V,
-70 C, bcs passives), with the temperature ends that each row names. In that sign-off run the
-startup bench at slow stopped on its bulk band (then 5 mV on every bulk: the bulks' common part
-sat 21 to 25 mV low at 300 ms) and the late bench at slow on a time step of 6e-17 s; the band is
-now 30 mV on every bulk and 5 mV between each OTA's two bulks, and the late deck takes the
-startup deck's charge tolerance. The startup and late_bias figures at slow come from `signoff
-sim` runs of the mended decks (2026-12-25, 17:58 UTC), and at tt and fast from the sign-off run.
+70 C, bcs passives), with the temperature ends that each row names. That CI run took 31.5 minutes
+of wall time (1887 s) on 8 cores, against the aim of 30.
 
 With 10 pF on vo Q reads +3.27 to +3.74 %, and with iset3 at 1 uA and the other pins at 4 uA the
-ac bench reads +4.06 % at tt (schematic), where the landed filter read +13.9 % and +20.6 %. THD
+ac bench reads +4.69 % at tt (`make loads`, 2026-12-25, 18:14 UTC, core extracted), where the
+landed filter read +13.9 % and +20.6 %; with both at once it reads +12.65 %, so the datasheet
+allows iset3 below 4 uA only with 2 pF on vo. THD
 on 30 mismatch samples (`make thd_mismatch`, schematic) reads 0.32 to 0.63 % at slow and 0 C but
 0.41 to 2.43 % at slow and 70 C, with 11 samples above 1 %; that case is open in
 signoff/pending. signoff/pending also holds two 'tool:' rows and the output stacks' margin budget
-at fast, each with its reason.
+at fast, each with its reason. `make crossings SAMPLES=0` (2026-12-25, 18:40 UTC, core extracted,
+nominal parts) ran the ac bench at the ten corner crossings that the configured corners leave
+out: f0 4502 Hz (ff MOS, wcs MIM, 70 C) to 5716 Hz (ff, 0 C), Q error −1.08 to +1.84 %, DC gain
+within −0.10 to +0.27 dB, every ac row met; OTA3's and OTA4's output stacks keep 13.6 to 25.1 mV
+of vds − vdsat at the four fast crossings, short of the plan's 30 mV budget.
 
 The drawn core, 149,071 um² (308.7 x 482.9 um, from the layout script's build), with OTA1 above
 the common-centroid C array and OTA2 its mirror image below:
@@ -110,10 +115,10 @@ make demo
 make test
 ```
 
-`make demo` is the main job: it draws the core, then runs the ac and func benches at tt side by
-side with the core extracted, and prints f0 (`f0_hz`), the Q error (`q_err_pct`) and the
-passband gain (`gain_1k_db`); it took 2 min 51 s here on 2026-12-25, most of it the func run's
-transient. `make test` passes the tests: it checks the generated C array netlist, draws the
+`make demo` is the main job: it draws the core, then runs the ac bench (with 2 and with 10 pF on
+vo) and the func bench at tt side by side with the core extracted, and prints f0 (`f0_hz`), the
+Q error (`q_err_pct`) and the passband gain (`gain_1k_db`); it took 1 min 59 s here on
+2026-12-25 (19:20 UTC), most of it the func run's transient. `make test` passes the tests: it checks the generated C array netlist, draws the
 core, measures the drawn rules of the specification (LU.b and the wide-metal spacings) with
 scripts/rules.py, runs the project's own unit tests, then `signoff run` on each configuration
 in signoff/, and prints signoff/pending once. Only `SIGNOFF PASS` on the last line of a sign-off run

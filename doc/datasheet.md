@@ -77,12 +77,11 @@ Ports of the subcircuit `lowmibq`, in order.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one sign-off run, `make signoff` of 2026-12-25, 17:12 to
-17:57 UTC, except the startup and late-bias figures at slow, which come from `signoff sim` runs of
-the mended startup and late decks at 17:58 UTC (the sign-off run's decks stopped there, see the
-design notes). In each run the core is the extraction of its drawn layout, while OTA3, OTA4 and
-the bias tree are the schematic, since they have no layout. The Runs column names the run folders
-under build/signoff/lowmibq/spec/ that give the minimum, the typical and the maximum figure.
+Every figure in this section comes from the sign-off run inside the clean-clone CI run of
+2026-12-25, 18:46 to 19:18 UTC (commit "Startup holds every bulk within 30 mV ..."). In each run
+the core is the extraction of its drawn layout, while OTA3, OTA4 and the bias tree are the
+schematic, since they have no layout. The Runs column names the run folders under
+build/signoff/lowmibq/spec/ that give the minimum, the typical and the maximum figure.
 
 The runs share these test conditions. All four iset pins carry the same current, 4 uA unless the
 row names another, and iref carries 1 uA. Each of these current sources has 100 MΩ beside it
@@ -114,8 +113,8 @@ minus and plus 3σ of 30 samples.
 | Tuning ratio (stretch) | f0 at Iset 8 uA over f0 at Iset 1 uA, every corner | 4.61 | 4.70 | 4.70 | | at least 4 | tune/slow, tune/tt, tune/fast | extracted core |
 | Tuning monotonic (stretch) | f0 at Iset 1, 2, 4 and 8 uA, every corner | | rises at every step | | | rises at every step | tune/tt, tune/slow, tune/fast | extracted core |
 | OTA3 loop phase margin | 2 pF load, every corner | 81.4 | 82.2 | 82.7 | ° | at least 60 | loop/fast, loop/tt, loop/slow | extracted core |
-| Start-up time | vo within 20 mV of its operating point after a 10 us ramp of supply, vcm and bias, every bulk within 30 mV and each OTA's two bulks within 5 mV at 300 ms, every corner | 0.105 | 0.172 | 0.181 | ms | at most 100 | startup/fast, startup/tt, startup/slow of the 17:58 run | extracted core |
-| Settling after late bias | iset and iref arrive 100 ms after the supply, vo within 20 mV, every corner | 0.0106 | 0.0111 | 0.0113 | ms | at most 100 | late/slow of the 17:58 run, late/tt, late/fast | extracted core |
+| Start-up time | vo within 20 mV of its operating point after a 10 us ramp of supply, vcm and bias, every bulk within 30 mV and each OTA's two bulks within 5 mV at 300 ms, every corner | 0.105 | 0.172 | 0.181 | ms | at most 100 | startup/fast, startup/tt, startup/slow | extracted core |
+| Settling after late bias | iset and iref arrive 100 ms after the supply, vo within 20 mV, every corner | 0.0106 | 0.0111 | 0.0113 | ms | at most 100 | late/slow, late/tt, late/fast | extracted core |
 | DC gain shift under a stopband tone | vin at vcm + 20 mV with a 100 mV peak, 20 kHz tone, 2 ms from the operating point, tt and fast | −0.151 | −0.151 | −0.009 | dB | ±2 | tone/tt, tone/tt, tone/fast | extracted core |
 | Model f0 against the transistors, Iset 4 uA | parameters from that corner's block runs, every corner | −0.67 | −0.03 | −0.03 | % | ±3 | model/fast, model/tt, model/tt | model against extracted core |
 | Model f0 against the transistors, Iset 1 uA | as above | −1.55 | −0.08 | −0.08 | % | ±3 | model/fast, model/tt, model/tt | model against extracted core |
@@ -150,7 +149,8 @@ f0 from its own sweep, so its figures at 4 uA differ from the ac bench's by less
 
 The plots are drawn with matplotlib by scripts/plot_datasheet.py (`make datasheet_plots`) from
 the data files that the ac, tune and noise benches write into their run folders, here those of
-the sign-off run above. Each plot's title names its run folders and netlist. The THD plot is
+the `make signoff` run of 2026-12-25, 17:12 UTC, whose ac, tune, noise and model figures equal
+those of the CI run above value for value. Each plot's title names its run folders and netlist. The THD plot is
 drawn from the model's record.
 
 ### Magnitude response
@@ -177,7 +177,7 @@ reads 3.8 uV/sqrt(Hz) at tt, 3.7 uV/sqrt(Hz) at slow and 5.4 uV/sqrt(Hz) at fast
 ### THD against input amplitude (model)
 
 THD of vo at 1 kHz against the input's peak amplitude, from the real-number model at tt with the
-parameters that the model bench fitted at tt in the sign-off run above (`make model_records`,
+parameters that the model bench fitted at tt in that run (`make model_records`,
 step 100 ns). The model's distortion terms (the common-mode slope of gm and the output-swing
 terms of OTA1 and OTA2) are fitted at 150 mV, where the model reads 0.29 % at tt, 0.37 % at slow
 and 0.28 % at fast against 0.30, 0.39 and 0.29 % for the transistors' thd row. The model has no
@@ -228,7 +228,8 @@ integration step is the parameter STEP_NS. Below VDD_MIN_V the states rest at vc
 bench fits the parameters at each corner from the OTA block runs at Iset 1, 2, 4 and 8 uA and the
 two ends of 0 to 70 C, a 150 mV, 1 kHz run of OTA1 with the filter's own inputs and output swing,
 and measures the capacitances of v1, v2 and vo in the filter at that corner; each run writes them
-to model_params.json in its folder. The table gives those of the sign-off run above. The model
+to model_params.json in its folder. The table gives those of the 17:12 UTC run, which equal the
+CI run's. The model
 is compiled with `-I model`, because lowmibq.sv includes lowmibq_parameters.svh.
 
 | Parameter | tt | slow | fast | Unit |

@@ -265,8 +265,9 @@ Joining OTA3's spare inputs to v2 and fb triples its bulk weight, and with it gm
 parallel, doubles gm3 again for 8 uW at Iset 4 uA, and brings OTA3's pole to 5.1 times the first.
 Both OTAs' input plates on v2 and fb move with their bulks, so they load v2 and vo less than the
 one plate of the first cut did. C2 is now 14 units against 28 for C1, and the unit is 36.4 um for
-f0 near 4.92 kHz at tt with the core extracted. With iset3 at 1 uA and the other pins at 4 uA the
-ac bench reads a Q error of +4.06 % at tt (schematic), where the landed filter read +20.6 %.
+f0 near 4.92 kHz at tt with the core extracted (4937 Hz in the sign-off run). With iset3 at 1 uA
+and the other pins at 4 uA the ac bench reads a Q error of +4.69 % at tt (`make loads`, core
+extracted), where the landed filter read +20.6 %; with 10 pF on vo as well it reads +12.65 %.
 
 ## OTA1's offset and its contributors
 
@@ -439,6 +440,21 @@ Where both converge the figures agree to the last digits printed, and the tone r
 moves by 0.002 dB against its ±2 dB; at tt the ac and thd benches' operating points fail without
 the easing as they do at slow. The worst-offset mismatch sample was not solved again.
 
+## Bulks after start-up, and the late deck at slow
+
+The startup bench first required every bulk within 5 mV of its operating point at the end of the
+300 ms run. In the sign-off run of 2026-12-25 (17:12 UTC) it gave no figure at slow: vo settled in
+0.18 ms, but every bulk sat 21 to 25 mV low at 300 ms. The supply ramp charges each bulk through
+its plates while the bulk's own capacitance (the pair's bulk terminals and the wells) holds it
+back, so the bulks start low together and creep back with the stacks' time constant, about a
+minute at slow. A common shift of both bulks of an OTA does not reach vo, while a difference
+does, about four times over. The bench now requires every bulk within the ac bench's 30 mV and
+the two bulks of each OTA within 5 mV of each other; at slow they read 25.2 mV and 1.5 mV.
+
+In the same run the late deck stopped at slow 100 us into the supply ramp with the time step at
+6.25e-17 s on the junction of OTA1's bp1 well, as the startup deck once did. It now takes the
+startup deck's charge tolerance of 1e-18 C, and reads 0.0106 ms at slow.
+
 ## CPU time of the sign-off run
 
 The first cut's sign-off run spent 87% of 325 CPU-minutes in 187 ac runs, each solving three
@@ -451,30 +467,31 @@ transients in place of eight, so the lock's order (dynamic_range and model_f0 fi
 long runs beside the ac runs.
 
 `python3 scripts/run_times.py` reads each run's time from the sign-off run's folders: its
-folder's last write less its deck's write. The table is from `make signoff` of 2026-12-25,
-17:12 to 17:57 UTC (44.8 minutes of wall time), during which up to six other simulations of
-design work shared the 8 cores, so its times are upper bounds on the runs' CPU time.
+folder's last write less its deck's write. The table is from the sign-off run inside the
+clean-clone CI run of 2026-12-25 (.ci/run, 18:46 to 19:18 UTC, 1887 s of wall time), which had
+the 8 cores to itself:
 
 | Bench | Runs | Minutes, summed | Longest run (s) |
 |---|---|---|---|
-| ac (lowmibq) | 160 | 151.8 | 131 (slow_temp_0) |
-| model (lowmibq) | 3 | 26.4 | 732 (slow) |
-| tune (lowmibq) | 3 | 20.2 | 773 (slow) |
-| tone (lowmibq) | 2 | 19.7 | 599 (fast) |
-| model (fault) | 3 | 11.8 | 290 (slow) |
-| dr (lowmibq) | 1 | 11.3 | 679 (tt) |
-| loop (lowmibq) | 3 | 10.4 | 441 (slow) |
-| func (lowmibq) | 3 | 10.2 | 252 (slow) |
-| startup (lowmibq) | 3 | 10.1 | 218 (slow) |
-| late (lowmibq) | 3 | 8.7 | 204 (tt) |
-| thd (lowmibq) | 3 | 8.2 | 174 (slow) |
-| noise (lowmibq) | 3 | 3.0 | 83 (slow) |
-| ac (lowmibq_core) | 1 | 1.5 | 90 (tt) |
-| power (lowmibq) | 1 | 1.1 | 67 (tt) |
-| ac (fault) | 1 | 0.6 | 37 (tt) |
-| all | 193 | 295.0 | |
+| ac (lowmibq) | 160 | 94.6 | 65 (slow_sample_19) |
+| tone (lowmibq) | 2 | 15.1 | 454 (fast) |
+| tune (lowmibq) | 3 | 14.1 | 597 (slow) |
+| model (lowmibq) | 3 | 11.2 | 325 (slow) |
+| model (fault) | 3 | 9.2 | 221 (slow) |
+| late (lowmibq) | 3 | 8.1 | 172 (slow) |
+| loop (lowmibq) | 3 | 7.0 | 283 (slow) |
+| func (lowmibq) | 3 | 6.9 | 158 (slow) |
+| startup (lowmibq) | 3 | 6.0 | 127 (slow) |
+| thd (lowmibq) | 3 | 5.3 | 115 (slow) |
+| dr (lowmibq) | 1 | 4.9 | 292 (tt) |
+| noise (lowmibq) | 3 | 2.0 | 49 (slow) |
+| power (lowmibq) | 1 | 0.7 | 42 (tt) |
+| ac (lowmibq_core) | 1 | 0.6 | 37 (tt) |
+| ac (fault) | 1 | 0.5 | 31 (tt) |
+| all | 193 | 186.1 | |
 
-The ac runs averaged 57 s, against 39 s in the landed filter's CI run (101 minutes for 157
-runs); the filter now holds a second OTA3, and this run shared its cores with other work. The
-model bench's three filter operating points (Iset 4, 8 and 1 uA) and the tune bench at slow are
-the longest single runs; the tone runs now take 6 to 10 minutes where they took up to 25.
+The ac runs averaged 35 s and ended about 20 minutes into the CI run. The tune bench at slow
+(597 s, four Iset steps with source stepping) and the tone runs (up to 454 s), which start after
+them, and then the model fault's three model-bench runs (221 s at slow), set the end: the CI run
+took 31.5 minutes against the aim of 30. The `make signoff` run of 17:12 UTC, which shared its
+cores with up to six other simulations, took 44.8 minutes and summed 283 run-minutes.
