@@ -244,7 +244,7 @@ the cold DC gain rows).
    * - F2
      - Offset and signal share the swing at slow, and THD was run on the nominal part alone.
      - serious
-     - The offset was cut (F-offset below); THD is recorded on 30 mismatch samples at slow and at
+     - The offset was cut (F4); THD is recorded on 30 mismatch samples at slow and at
        slow and 70 C; the ota bench prints the output stacks' margins with the output at
        vcm ± 240 mV.
      - built and recorded; open at slow and 70 C, where 11 of 30 samples exceed 1 % THD
