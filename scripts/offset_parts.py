@@ -76,6 +76,11 @@ def sigmas(text):
 def contributions(log, spreads):
     # each device's threshold and mobility spread, as a gate voltage, times the output
     # current's sensitivity to that gate, over the OTA's dc transconductance from vin
+    # an operating point that failed leaves the last plot current, so a shift read after it
+    # could be the unperturbed current; any error voids the run
+    errors = [line for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise ValueError(f"the run has ngspice errors: {errors[0].strip()}")
     figures = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())

@@ -63,6 +63,13 @@ class Contributions(unittest.TestCase):
         with self.assertRaises(ValueError):
             offset_parts.contributions(log_text(**dict(full, gm_dc=-1e-6)), self.SPREADS)
 
+    def test_failed_operating_point_voids_the_run(self):
+        full = dict(gm_dc=1e-6, ids_xm1=2e-6, gm_xm1=40e-6, shift_xm1=0.0,
+                    ids_xm2=1e-6, gm_xm2=20e-6, shift_xm2=-4e-6)
+        log = "Error: The operating point could not be simulated successfully.\n" + log_text(**full)
+        with self.assertRaises(ValueError):
+            offset_parts.contributions(log, self.SPREADS)
+
     def test_report_of_the_built_ota_from_a_log(self):
         text, devices = offset_parts.probe((ROOT / "spice" / "mibd_ota.spice").read_text())
         figures = {"gm_dc": 1e-6}
