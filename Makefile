@@ -5,10 +5,12 @@ CONFIG := signoff/lowmibq.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 SAMPLES ?= 30
+# parallel runs of a record target
+JOBS ?= 8
 # matplotlib for the datasheet's plots and their tests, in a virtual environment of its own
 PLOT_PYTHON := build/venv-plot/bin/python
 
-.PHONY: demo test unit venv-plot generated layout rules plot datasheet_plots model_records model_thd signoff crossings inner_wells divider_weight thd_mismatch offset_parts loads tolerances clean
+.PHONY: demo test unit venv-plot generated layout rules plot datasheet_plots model_records model_thd track_sweep signoff crossings inner_wells divider_weight thd_mismatch offset_parts loads tolerances clean
 
 # nominal ac and func at tt with the core extracted, no mismatch and no temperature ends,
 # side by side: the func run's transient (about 150 s) sets the time
@@ -57,9 +59,10 @@ model_records:
 	mkdir -p build/records/model
 	$(PYTHON_EXE) scripts/model_records.py build/signoff/lowmibq/spec/model --out build/records/model | tee build/records/model.txt
 
-# the datasheet's plots from the sign-off run's folders and the model's THD record
+# the datasheet's plots from the sign-off run's folders, the model's THD record and make track_sweep
 datasheet_plots: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) scripts/plot_datasheet.py build/signoff/lowmibq --thd-csv build/records/model/thd_tt.csv
+	$(PLOT_PYTHON) scripts/plot_track.py build/signoff/lowmibq build/track_sweep --out doc/img/track.png
 
 rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/layout/lowmibq_core.gds --top lowmibq_core
@@ -147,6 +150,17 @@ tolerances: layout
 	for corner in tt:27 fast:70; do \
 		(cd build/tolerances/tree && signoff sim signoff/lowmibq.toml thd tone ac --corner $${corner%:*} --at temp=$${corner#*:} --samples 0 --out ../$${corner%:*}) | tee build/tolerances/$${corner%:*}.txt || status=1; \
 	done; \
+	exit $$status
+
+# the tracked filter at codes 2 and 16 at every corner, and the filter on ideal Iset sources of
+# 1, 4 and 8 uA at 0, 27 and 70 C at tt, with the core extracted: the drift and supply span
+# beside the sign-off run's code 8, and the datasheet's f0 against temperature
+# the rows judge code 8 alone, so the codes' runs report f0 rows as missed; both runs always run
+track_sweep: layout
+	mkdir -p build/track_sweep
+	status=0; \
+	signoff sim $(CONFIG) track --samples 0 --at word=1,15 -j $(JOBS) --out build/track_sweep/codes | tee build/track_sweep/codes.txt || status=1; \
+	signoff sim $(CONFIG) ac --corner tt --samples 0 --at temp=0,27,70 --at iset=1u,4u,8u -j $(JOBS) --out build/track_sweep/untracked | tee build/track_sweep/untracked.txt || status=1; \
 	exit $$status
 
 clean:

@@ -6,8 +6,11 @@ vin insrc vcm dc 0 ac 1
 xdut vdd 0 vin vcm vo io1 io2 iset1 iset2 iset3 iset4 iref lowmibq
 
 .control
-* keep gmin and source stepping, but never fall back to a transient op
-optran 1 1 1 0 0 0
+* source stepping only, never a transient op: at slow, Iset 1 and 2 uA, both
+* gmin steppings failed before source stepping found the point, and skipping
+* them cut the run from 544 to 156 s (schematic), f0 moving 0.02% and the Q
+* error 0.03 points, both within the eased tolerances
+optran 1 0 1 0 0 0
 save vin vcm vo
 
 * f0 at each Iset, all four pins together, and Q at the ends of the range

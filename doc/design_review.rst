@@ -307,25 +307,29 @@ the cold DC gain rows).
      - serious
      - No loop on a small bulk step: the unit current is shaped open-loop from iref and a beta
        multiplier over rppd, whose error is a mirror offset against 60 to 90 mV.
-     - not built (tracking bias)
-     - a 30-sample mismatch run of track_bias printing Iu, the tracked filter's f0 row
+     - built (track_bias.spice); Iu's 3σ is 3.5 % of its mean and iset1 against iset2 0.62 %
+       at tt (30 samples, schematic)
+     - rows track_iu_spread, track_iset12_spread, track_f0_typ and track_f0
    * - E2
      - A tuning ratio of 8 drives Iset out of the signed-off range (up to 13.8 uA at fast and
        70 C, 0.58 uA at slow and 0 C).
      - serious
      - Iset is code · Iu / 2 with codes 2 to 16, so the OTAs see 1 to 8 uA at every corner.
-     - not built (tracking bias)
-     - the tracked tune bench at codes 2 and 16 at slow and at the fast low-supply crossing,
-       printing the tails' margin
+     - built (code = word + 1 on four pins); at code 16 and slow f0 still moves 3.8 % over
+       temperature and 2.1 % with the supply, open in signoff/pending
+     - make track_sweep (codes 2 and 16 at every corner); the tracked tune bench that prints the
+       tails' margin is not built and stands in signoff/pending
    * - E3
      - The bias tree's mirrors carry vdd into the tails (+1.7 % of f0 from 0.95 to 1.1 V at tt,
        core extracted).
      - serious
      - The DAC's outputs are cascoded; the present filter's supply sensitivity is measured first
        and the largest term mended.
-     - not built (tracking bias)
-     - the ac bench at 0.95, 1.0 and 1.1 V at each process corner (recorded), a project row on
-       f0 against supply
+     - built: the tail-bias stack made 98 % of the term at tt and is cascoded on vcn, which
+       takes f0's supply term from -0.42/+0.89 % to +0.03/+0.06 % at tt with ideal Iset
+       (schematic); the DAC's outputs are cascoded
+     - the ac bench at 0.95, 1.0 and 1.1 V at each corner (design notes, f0 against the
+       supply), row track_supply
    * - E4
      - After power-down, vo creeps with OTA1's offset over the stacks' time constant (about
        19 mV at 200 us for a part at the 3σ offset).
@@ -345,12 +349,13 @@ the cold DC gain rows).
        f0 near 4.34 kHz.
      - minor
      - The table holds the built figures, and the DAC is sized from a block run.
-     - not built (tracking bias)
-     - the tracked filter's f0 row at tt
+     - built; the DAC's unit was sized from track_block runs on the built bias tree
+     - row track_f0_typ
    * - E7
      - The new rows exceed the CI budget (about 54 more CPU-minutes on 233).
      - minor
      - One tracked run per corner in CI, sweeps as make targets, and the tone and dr runs made
        short.
-     - tone and dr made short (dr 3 runs); the tracked runs are not built
+     - tone and dr made short (dr 3 runs), the tune bench's operating points by source
+       stepping alone; one track run per corner, codes 2 and 16 in make track_sweep
      - each bench's CPU time from the sign-off run's folders, in the design notes

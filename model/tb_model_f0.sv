@@ -1,11 +1,14 @@
 `timescale 1ns / 1ps
 
-`include "lowmibq_parameters.svh"
+`include "lowmibq_track_parameters.svh"
 
 module tb_model_f0 #(
     `LOWMIBQ_PARAMETERS,
+    `LOWMIBQ_TRACK_PARAMETERS,
     parameter real VDD_V = 1.0,
     parameter real ISET_A = 4e-6,
+    parameter bit TRACKED = 0,           // lowmibq_track at WORD in place of lowmibq at ISET_A
+    parameter int WORD = 7,
     parameter real IREF_A = 1e-6,
     parameter real F_CENTER_HZ = 5e3,    // expected f0, the middle of the grid
     parameter real F_SPAN = 1.2,         // the grid runs from F_CENTER_HZ/F_SPAN to F_CENTER_HZ*F_SPAN
@@ -40,7 +43,14 @@ module tb_model_f0 #(
     for (genvar k = 0; k < POINTS; k++) begin : point
         real vin, vo, io1, io2;
 
-        `LOWMIBQ_INSTANCE(dut);
+        // lowmibq_track.sv is compiled only for the tracked runs
+        if (TRACKED) begin : tracked
+            logic en = 1'b1;
+            logic [3:0] code = WORD;
+            `LOWMIBQ_TRACK_INSTANCE(dut);
+        end else begin : direct
+            `LOWMIBQ_INSTANCE(dut);
+        end
 
         // the input moves half a step away from the model's own steps and is
         // sampled there together with vo, so neither side races the other

@@ -41,6 +41,20 @@ SP_PORTS = (V1, V2, VO, "vin")
 CAP_READINGS = (("c1", 1, None), ("c2", 2, None), ("co", 3, 2))
 SP_SWEEP = "oct 1 2.5k 10k"
 
+# the tracked filter, with the tracking bias in the run's netlist
+TRACK_TOP_CELLS = ("lowmibq_track", "lowmibq", "lowmibq_open")
+TRACK_PINS = {"vdd": "vdd", "vss": "0", "vin": "vin", "vcm": "vcm", "vo": "vo", "io1": "io1", "io2": "io2",
+              "iref": "iref", "en": "en", "code3": "code3", "code2": "code2", "code1": "code1", "code0": "code0"}
+TRACK_LIBRARY_CELLS = ("track_bias", "bias_tree")
+
+# word 7 is code 8, Iset 4 Iu
+TRACK_WORD = 7
+
+# the unit current's three temperatures and their figures in the block deck
+IU_TEMPS_C = (0.0, 27.0, 70.0)
+IU_FIGURES = ("iu_cold_ua", "iu_room_ua", "iu_hot_ua")
+IU_TEMP_REF_C = 27.0
+
 # linear range from a sine of the thd bench's amplitude and frequency
 SINE_V = 0.15
 SINE_HZ = 1e3
@@ -61,7 +75,7 @@ GO_LIMIT = 0.05
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 SPICE_FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|aborted|doanalyses|timestep too small|no such vector|can't evaluate",
+    r"^\s*(error|fatal)\b|aborted|doanalyses|operating point failed|timestep too small|no such vector|can't evaluate",
     re.IGNORECASE)
 
 
@@ -85,17 +99,20 @@ def subcircuits(path):
     return names
 
 
-def surroundings(netlist_cells):
+def surroundings(netlist_cells, name="surroundings.spice", top_cells=TOP_CELLS):
     # signoff's netlist holds the library's cells, so of the schematic files
-    # only the filter's two levels above them are included
+    # only the levels above them are included
     text = []
-    for cell in TOP_CELLS:
+    for cell in top_cells:
         if cell not in netlist_cells:
             path = SPICE / f"{cell}.spice"
             if not path.is_file():
                 raise BenchError(f"spice/{cell}.spice does not exist")
             text.append(f".include {path}")
-    for line in (BENCHES / "surroundings.spice").read_text().splitlines():
+    path = BENCHES / name
+    if not path.is_file():
+        raise BenchError(f"benches/{name} does not exist")
+    for line in path.read_text().splitlines():
         words = line.split()
         if not words or words[0].lower() != ".include":
             text.append(line)
@@ -140,12 +157,12 @@ def read_cells(names):
 class Wiring:
     """The leaf cells of the filter with each port's net as the decks probe it."""
 
-    def __init__(self, cells=None):
+    def __init__(self, cells=None, top="lowmibq", pins=None):
         self.cells = cells or read_cells(WIRING_CELLS)
-        if "lowmibq" not in self.cells:
-            raise BenchError("no subcircuit lowmibq in the schematic files")
+        if top not in self.cells:
+            raise BenchError(f"no subcircuit {top} in the schematic files")
         self.leaves = []
-        self.descend("lowmibq", "xdut", FILTER_PINS)
+        self.descend(top, "xdut", pins or FILTER_PINS)
 
     def descend(self, cell, path, nets):
         definition = self.cells[cell]
@@ -294,7 +311,11 @@ class Corner:
         self.netlist_cells = subcircuits(self.netlist)
         self.cpu_s = 0.0
 
-    def deck(self, template, name, replacements=None, with_surroundings=False):
+    def deck(self, template, name, replacements=None, with_surroundings=None):
+        """The template after the run's header and netlist; with_surroundings names the
+        surroundings file and the cells above the library that it needs."""
+        if not (BENCHES / template).is_file():
+            raise BenchError(f"benches/{template} does not exist")
         lines = (BENCHES / template).read_text().splitlines()
         body = "\n".join(lines[1:])
         for key, value in (replacements or {}).items():
@@ -304,11 +325,17 @@ class Corner:
             raise BenchError(f"{template} keeps the placeholder {leftover.group(0)}")
         text = [lines[0], f".include {self.header}", f".include {self.netlist}"]
         if with_surroundings:
-            text += surroundings(self.netlist_cells)
+            text += surroundings(self.netlist_cells, *with_surroundings)
         text.append(body)
         path = self.work / f"{name}.sp"
         path.write_text("\n".join(text) + "\n")
         return path
+
+    def require(self, cells, bench):
+        missing = [cell for cell in cells if cell not in self.netlist_cells]
+        if missing:
+            raise BenchError(f"the run's netlist lacks {', '.join(missing)}, which {bench} needs; "
+                             "list them in the model bench's cell")
 
     def spice(self, deck):
         found, seconds = spice(deck)
@@ -596,7 +623,7 @@ def filter_run(corner, wiring):
         "@BULK_CHECK@": bulk_check(wiring, "bulk_mv"),
         "@SAVE@": "save " + " ".join(["vin", "vcm", VO, V1, V2, *sorted(wiring.bulk_expectations())]),
         "@TUNING_ENDS@": " ".join(str(iset) for iset in TUNING_ENDS_UA),
-    }, with_surroundings=True)
+    }, with_surroundings=("surroundings.spice", TOP_CELLS))
     found = corner.spice(deck)
     names = ("f0_hz", "gain_500", "offset_v", "bulk_err_mv", "gm1p_filter_s", "gm1n_filter_s",
              "gm2p_filter_s", "gm2n_filter_s", "gm3p_filter_s")
@@ -614,6 +641,60 @@ def filter_run(corner, wiring):
     return result
 
 
+def unit_current_fit(found, source):
+    """IU_A, IU_TC1_PER_K and IU_TC2_PER_K2 of the quadratic in T - 27 C through the unit current
+    at the three temperatures of the block deck."""
+    currents_ua = [need(found, name, source) for name in IU_FIGURES]
+    for name, value in zip(IU_FIGURES, currents_ua):
+        if value <= 0:
+            raise BenchError(f"{source} gave {name} = {value}, not positive")
+    reference = currents_ua[IU_TEMPS_C.index(IU_TEMP_REF_C)]
+    rows, ratios = [], []
+    for temp, current in zip(IU_TEMPS_C, currents_ua):
+        if temp != IU_TEMP_REF_C:
+            rows.append([temp - IU_TEMP_REF_C, (temp - IU_TEMP_REF_C) ** 2])
+            ratios.append(current / reference - 1)
+    tc1, tc2 = solve(rows, ratios)
+    return reference * 1e-6, tc1, tc2
+
+
+def tracked_iset(parameters, word, temp_c):
+    """Each Iset of the tracked model at the word and temperature."""
+    dt = temp_c - IU_TEMP_REF_C
+    unit = parameters["IU_A"] * (1 + parameters["IU_TC1_PER_K"] * dt + parameters["IU_TC2_PER_K2"] * dt * dt)
+    return (word + 1) * unit / 2
+
+
+def track_block_run(corner):
+    corner.require(TRACK_LIBRARY_CELLS, "track_block.sp")
+    deck = corner.deck("track_block.sp", "track_block")
+    found = corner.spice(deck)
+    return unit_current_fit(found, deck.name), {name: found[name] for name in IU_FIGURES}
+
+
+def track_filter_run(corner):
+    corner.require(TRACK_LIBRARY_CELLS, "model_track.sp")
+    wiring = Wiring(read_cells(WIRING_CELLS + ("lowmibq_track",)), "lowmibq_track", TRACK_PINS)
+    expected = wiring.bulk_expectations()
+    nets = {"vin", "vcm", VO, *expected}
+    for formula in expected.values():
+        nets.update(re.findall(r"v\(([^)]+)\)", formula))
+    deck = corner.deck("model_track.sp", "model_track", {
+        "@WORD@": str(TRACK_WORD),
+        "@BULK_CHECK@": bulk_check(wiring, "bulk_mv"),
+        "@SAVE@": "save " + " ".join(sorted(nets)),
+    }, with_surroundings=("track_surroundings.spice", TRACK_TOP_CELLS))
+    found = corner.spice(deck)
+    f0_hz = need(found, "track_f0_hz", deck.name)
+    bulk_err_mv = need(found, "track_bulk_err_mv", deck.name)
+    if bulk_err_mv > BULK_LIMIT_MV:
+        raise BenchError(f"{deck.name}: a bulk sits {bulk_err_mv:.1f} mV from its divider value, "
+                         "a false operating point")
+    if f0_hz <= 0:
+        raise BenchError(f"the tracked filter's transfer gave track_f0_hz = {f0_hz}")
+    return f0_hz, bulk_err_mv
+
+
 def q_formula_err(gm1, gm2, c1, c2):
     """Q = sqrt(gm1 C2 / (gm2 C1)) against Butterworth, in percent."""
     if min(gm1, gm2, c1, c2) <= 0:
@@ -621,21 +702,30 @@ def q_formula_err(gm1, gm2, c1, c2):
     return 100 * (math.sqrt(gm1 * c2 / (gm2 * c1)) / Q_TARGET - 1)
 
 
-def model_f0(corner, parameters, iset_a):
+def model_f0(corner, parameters, iset_a, word=None):
+    """The model's f0 with every iset pin at iset_a, or in the tracked mode at the word, where
+    iset_a is its Iset and places the grid."""
     testbench = MODEL / "tb_model_f0.sv"
-    model = MODEL / "lowmibq.sv"
-    for path in (testbench, model):
+    models = [MODEL / "lowmibq.sv"]
+    if word is not None:
+        models.append(MODEL / "lowmibq_track.sv")
+    for path in (testbench, *models):
         if not path.is_file():
             raise BenchError(f"{path.relative_to(ROOT)} does not exist")
 
     # the model's grid sits on its own ideal f0, so a filter that has left the model still
     # gives a figure
     f_center_hz = gm_model(parameters, iset_a) / (2 * math.pi * math.sqrt(parameters["C1_F"] * parameters["C2_F"]))
-    name = f"model_f0_iset{round(iset_a * 1e6)}"
 
     # below 5 kHz the step grows with the period, up to MODEL_STEP_MAX_NS
     step_ns = min(MODEL_STEP_MAX_NS, MODEL_STEP_NS * max(1.0, 5e3 / f_center_hz))
-    run_parameters = dict(parameters, ISET_A=iset_a, F_CENTER_HZ=f_center_hz, STEP_NS=step_ns)
+    run_parameters = dict(parameters, F_CENTER_HZ=f_center_hz, STEP_NS=step_ns)
+    if word is None:
+        name = f"model_f0_iset{round(iset_a * 1e6)}"
+        run_parameters["ISET_A"] = iset_a
+    else:
+        name = f"model_track_f0_code{word + 1}"
+        run_parameters.update(TRACKED=1, WORD=word)
     arguments = corner.work / f"{name}.f"
     arguments.write_text(
         "".join(f"+parameter+tb_model_f0.{key}={value!r}\n" for key, value in run_parameters.items()))
@@ -644,7 +734,7 @@ def model_f0(corner, parameters, iset_a):
     log = corner.work / f"{name}.log"
     try:
         code = run(["iverilog", "-g2012", "-I", str(MODEL), "-o", str(image), "-c", str(arguments),
-                    str(testbench), str(model)], corner.work / f"{name}_compile.log", corner.work)
+                    str(testbench), *map(str, models)], corner.work / f"{name}_compile.log", corner.work)
         if code != 0:
             raise BenchError(f"iverilog exited with {code}; see {corner.work / (name + '_compile.log')}")
         start = cpu_seconds()
@@ -662,6 +752,7 @@ def model_f0(corner, parameters, iset_a):
 def main():
     corner = Corner()
     wiring = Wiring()
+    (iu_a, iu_tc1_per_k, iu_tc2_per_k2), iu_ua = track_block_run(corner)
     gm, gm2, gm3, gm4, vlin_v, gm_cm_per_v, go2_per_v, go3_per_v2, distortion = block_runs(corner, wiring)
     gm_ref_s, gm_exp_iset, gm_curv_iset, gm_exp_temp = fit(corner, gm)
     transistors = filter_run(corner, wiring)
@@ -701,6 +792,13 @@ def main():
 
     q_formula_err_pct = q_formula_err(gm[0, 4], gm2, transistors["c1_f"], transistors["c2_f"])
 
+    # the tracked filter at code 8 and the corner's temperature, with Iu(T) from the bias block
+    parameters.update(IU_A=iu_a, IU_TC1_PER_K=iu_tc1_per_k, IU_TC2_PER_K2=iu_tc2_per_k2)
+    track_f0_transistors_hz, track_bulk_err_mv = track_filter_run(corner)
+    track_iset_a = tracked_iset(parameters, TRACK_WORD, corner.temp_c)
+    track_f0_model_hz = model_f0(corner, parameters, track_iset_a, TRACK_WORD)
+    track_f0_err_pct = 100 * (track_f0_model_hz / track_f0_transistors_hz - 1)
+
     record = {
         "corner": corner.name,
         "vdd_v": corner.vdd_v,
@@ -715,6 +813,15 @@ def main():
         "f0_model_hz": {f"{iset}uA": value for iset, value in f0_model_hz.items()},
         "f0_err_pct": {f"{iset}uA": value for iset, value in f0_err_pct.items()},
         "q_formula_err_pct": q_formula_err_pct,
+        "track": {
+            "code": TRACK_WORD + 1,
+            "iu_ua": {f"{temp:g}C": iu_ua[name] for temp, name in zip(IU_TEMPS_C, IU_FIGURES)},
+            "iset_a": track_iset_a,
+            "f0_model_hz": track_f0_model_hz,
+            "f0_transistors_hz": track_f0_transistors_hz,
+            "f0_err_pct": track_f0_err_pct,
+            "bulk_err_mv": track_bulk_err_mv,
+        },
     }
     (corner.work / "model_params.json").write_text(json.dumps(record, indent=2) + "\n")
 
@@ -751,6 +858,12 @@ def main():
         "ota_hd3_pct": distortion["ota_hd3_pct"],
         "gain": parameters["GAIN"],
         "vos_v": parameters["VOS_V"],
+        "track_f0_err_pct": track_f0_err_pct,
+        "track_f0_model_hz": track_f0_model_hz,
+        "track_f0_transistors_hz": track_f0_transistors_hz,
+        "iu_a": iu_a,
+        "iu_tc1_per_k": iu_tc1_per_k,
+        "iu_tc2_per_k2": iu_tc2_per_k2,
     }
     for name, value in shown.items():
         print(f"{name} = {value:.6g}")

@@ -22,7 +22,13 @@ xrn1 iset1 vbn1 vss rhigh w=0.5e-6 l=0.96e-6
 * tail bias
 * two sink units in series give iset1/2, because the lv nmos current grows
 * faster than w and every ratio here keeps the finger width
-xmb1a vbp1 vbn1 nb1 vss sg13_lv_nmos w=32u l=24u ng=2
+* the cascode on vcn holds the stack's drain still, because the stack's vds
+* followed vdd one for one and moved f0 by +0.9% from 1.0 to 1.1 V at tt
+* at slow and 0.95 V it sits 36 mV below its own vdsat, and still holds the
+* stack's current within 0.07% over the supply range, with the stack 44 mV
+* above vdsat; no size gives both 30 mV there
+xmb1c vbp1 vcn1 nc1 vss sg13_lv_nmos w=40u l=3u
+xmb1a nc1 vbn1 nb1 vss sg13_lv_nmos w=32u l=24u ng=2
 xmb1b nb1 vbn1 vss vss sg13_lv_nmos w=32u l=24u ng=2
 * the same device as the tails xm3/xm4 at the same current
 xmp1 vbp1 vbp1 vdd vdd sg13_lv_pmos w=6u l=10u
@@ -52,7 +58,8 @@ xmn2 iset2 iset2 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xrn2 iset2 vbn2 vss rhigh w=0.5e-6 l=0.96e-6
 
 * tail bias
-xmb2a vbp2 vbn2 nb2 vss sg13_lv_nmos w=32u l=24u ng=2
+xmb2c vbp2 vcn2 nc2 vss sg13_lv_nmos w=40u l=3u
+xmb2a nc2 vbn2 nb2 vss sg13_lv_nmos w=32u l=24u ng=2
 xmb2b nb2 vbn2 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmp2 vbp2 vbp2 vdd vdd sg13_lv_pmos w=6u l=10u
 
@@ -72,7 +79,8 @@ xmn3 iset3 iset3 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xrn3 iset3 vbn3 vss rhigh w=0.5e-6 l=0.96e-6
 
 * tail bias
-xmb3a vbp3 vbn3 nb3 vss sg13_lv_nmos w=32u l=24u ng=2
+xmb3c vbp3 vcn3 nc3 vss sg13_lv_nmos w=40u l=3u
+xmb3a nc3 vbn3 nb3 vss sg13_lv_nmos w=32u l=24u ng=2
 xmb3b nb3 vbn3 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmp3 vbp3 vbp3 vdd vdd sg13_lv_pmos w=6u l=10u
 
@@ -92,7 +100,8 @@ xmn4 iset4 iset4 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xrn4 iset4 vbn4 vss rhigh w=0.5e-6 l=0.96e-6
 
 * tail bias
-xmb4a vbp4 vbn4 nb4 vss sg13_lv_nmos w=32u l=24u ng=2
+xmb4c vbp4 vcn4 nc4 vss sg13_lv_nmos w=40u l=3u
+xmb4a nc4 vbn4 nb4 vss sg13_lv_nmos w=32u l=24u ng=2
 xmb4b nb4 vbn4 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmp4 vbp4 vbp4 vdd vdd sg13_lv_pmos w=6u l=10u
 
@@ -106,4 +115,9 @@ xmcp4a vcp4 vbn4 mcp4 vss sg13_lv_nmos w=32u l=24u ng=2
 xmcp4b mcp4 vbn4 vss vss sg13_lv_nmos w=32u l=24u ng=2
 xmcp4 mcp4d mcp4d vdd vdd sg13_lv_pmos w=16u l=1u
 xmcp4s vcp4 vcp4 mcp4d mcp4d sg13_lv_pmos w=16u l=1u
+
+* vcn is drawn from vbp, so the cascodes close a loop through it; from 0.2 V
+* on their sources the operating point at slow and 0.95 V needs gmin stepping
+* only, where it fell back to source stepping (316 against 69 s)
+.nodeset v(nc1)=0.2 v(nc2)=0.2 v(nc3)=0.2 v(nc4)=0.2
 .ends bias_tree

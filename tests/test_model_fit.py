@@ -60,6 +60,55 @@ class GmFit(unittest.TestCase):
             model_bench.check_doubling((1, 2, 4, 8), [4.3e-7, 4.2e-7, 1.26e-6, 2.04e-6], "test")
 
 
+def unit_currents(iu_ua, tc1, tc2):
+    """The block deck's figures for Iu(T) = iu_ua (1 + tc1 dT + tc2 dT^2), with dT from 27 C."""
+    return {name: iu_ua * (1 + tc1 * (temp - 27) + tc2 * (temp - 27) ** 2)
+            for name, temp in zip(model_bench.IU_FIGURES, model_bench.IU_TEMPS_C)}
+
+
+class UnitCurrentFit(unittest.TestCase):
+    def test_quadratic_is_recovered(self):
+        for tc1, tc2 in ((1.2e-3, -4e-6), (-1.2e-3, 4e-6), (0.0, 0.0)):
+            iu_a, fitted1, fitted2 = model_bench.unit_current_fit(unit_currents(1.05, tc1, tc2), "test")
+            self.assertAlmostEqual(iu_a / 1.05e-6, 1, places=12)
+            self.assertAlmostEqual(fitted1, tc1, delta=1e-12)
+            self.assertAlmostEqual(fitted2, tc2, delta=1e-14)
+
+    def test_known_points(self):
+        # 0.9, 1.0 and 1.2 uA at 0, 27 and 70 C: -27 a + 729 b = -0.1 and 43 a + 1849 b = 0.2
+        found = {"iu_cold_ua": 0.9, "iu_room_ua": 1.0, "iu_hot_ua": 1.2}
+        iu_a, tc1, tc2 = model_bench.unit_current_fit(found, "test")
+        self.assertEqual(iu_a, 1e-6)
+        self.assertAlmostEqual(tc1, (-0.1 * 1849 - 0.2 * 729) / (-27 * 1849 - 43 * 729), delta=1e-15)
+        self.assertAlmostEqual(tc2, (-27 * 0.2 + 43 * 0.1) / (-27 * 1849 - 43 * 729), delta=1e-17)
+        self.assertGreater(tc1, 0)
+        self.assertGreater(tc2, 0)
+
+    def test_model_iset_follows_the_fit(self):
+        parameters = {"IU_A": 1e-6, "IU_TC1_PER_K": 1e-3, "IU_TC2_PER_K2": 1e-5}
+        self.assertAlmostEqual(model_bench.tracked_iset(parameters, 7, 27.0), 4e-6, delta=1e-18)
+        self.assertAlmostEqual(model_bench.tracked_iset(parameters, 7, 70.0), 4e-6 * 1.06149, delta=1e-18)
+        self.assertAlmostEqual(model_bench.tracked_iset(parameters, 7, 0.0), 4e-6 * 0.98029, delta=1e-18)
+        self.assertAlmostEqual(model_bench.tracked_iset(parameters, 1, 27.0), 1e-6, delta=1e-18)
+        self.assertAlmostEqual(model_bench.tracked_iset(parameters, 15, 27.0), 8e-6, delta=1e-18)
+
+    def test_missing_figure_fails(self):
+        for name in model_bench.IU_FIGURES:
+            found = unit_currents(1.0, 1e-3, 0.0)
+            del found[name]
+            with self.assertRaisesRegex(model_bench.BenchError, name):
+                model_bench.unit_current_fit(found, "test")
+
+    def test_garbled_figure_fails(self):
+        found = model_bench.figures("iu_cold_ua = 0.98\niu_room_ua = 1.0.2\niu_hot_ua = 1.04\n")
+        with self.assertRaisesRegex(model_bench.BenchError, "iu_room_ua"):
+            model_bench.unit_current_fit(found, "test")
+
+    def test_off_current_fails(self):
+        with self.assertRaisesRegex(model_bench.BenchError, "iu_hot_ua"):
+            model_bench.unit_current_fit(dict(unit_currents(1.0, 0.0, 0.0), iu_hot_ua=0.0), "test")
+
+
 class LinearRange(unittest.TestCase):
     def test_tanh_limit_is_recovered(self):
         for vlin, phase in ((0.5, 0.0), (2.5, 0.0), (0.5, math.radians(4))):
@@ -214,6 +263,22 @@ class Wiring(unittest.TestCase):
         signal = sum(ports[f"inp{n}"] == model_bench.V2 for n in (1, 2, 3))
         self.assertIn(f"{signal}*v({model_bench.V2})", expected[ports["bp"]])
         self.assertIn(f"{4 - signal}*v(vcm)", expected[ports["bp"]])
+
+    def test_tracked_filter_sits_under_xfilter(self):
+        cwd = os.getcwd()
+        os.chdir(ROOT)
+        try:
+            cells = model_bench.read_cells(model_bench.WIRING_CELLS + ("lowmibq_track",))
+            wiring = model_bench.Wiring(cells, "lowmibq_track", model_bench.TRACK_PINS)
+        finally:
+            os.chdir(cwd)
+        direct = schematic_wiring().bulk_expectations()
+        tracked = wiring.bulk_expectations()
+        self.assertEqual(len(tracked), len(direct))
+        for bulk, formula in direct.items():
+            moved = bulk.replace("xdut.", "xdut.xfilter.", 1)
+            self.assertEqual(tracked[moved], formula.replace("v(xdut.", "v(xdut.xfilter."))
+        self.assertIn("v(vin)", " ".join(tracked.values()))
 
     def synthetic(self, ota3_inputs):
         cells = {

@@ -103,6 +103,59 @@ the common-centroid C array and OTA2 its mirror image below:
 
 ![layout of lowmibq_core](doc/img/layout.png)
 
+## Tracked filter
+
+`lowmibq_track` (spice/lowmibq_track.spice) is the filter with the tracking bias
+(spice/track_bias.spice) on its four iset pins, so its f0 is set by a code and held over
+temperature. At a fixed Iset the OTAs' gm falls as the die warms and f0 drops by about 7.6 % from
+0 to 70 C. The tracking bias sums a share of iref and a share of a weak-inversion beta
+multiplier's PTAT current over an rppd resistor into a unit current Iu, which rises by about
++1600 ppm/K, and copies it to every iset pin through a current DAC as Iset = code · Iu / 2. Iu is
+1 uA at tt and 27 C, so codes 2 to 16 give Iset 1 to 8 uA, the range that the filter is signed
+off for. The DAC's outputs are cascoded, and each tail-bias stack of the bias tree has a cascode,
+so f0 holds within a few tenths of a percent over the supply range. The beta multiplier has its
+own start-up branch, and en low turns every branch of the tracking bias off.
+
+```
+ iref --> iref share (iref/2) ---------------+
+                                             +--> Iu --> DAC (code3..code0) --> iset1..iset4 --> lowmibq
+ beta multiplier over rppd --> PTAT share ---+
+ start-up branch, en
+```
+
+The code pins carry a binary word, and code = word + 1, because one unit of every output is
+always on. Word 0 (code 1, Iset 0.5 uA) lies below the signed-off range and must not be used.
+
+| Code | Word (code3..code0) | Iset at Iu = 1 uA | f0 at tt, 27 C |
+|---|---|---|---|
+| 2 | 0001 | 1 uA | 1616 Hz |
+| 8 | 0111 | 4 uA | 4971 Hz |
+| 16 | 1111 | 8 uA | 7999 Hz |
+
+Codes 2 and 16 are from `make track_sweep` (2026-12-25, 22:35 UTC, core extracted), code 8 from
+the track bench at tt (`signoff sim`, 2026-12-25, 22:27 UTC, schematic). The plot shows f0 against temperature at tt for the tracked filter at codes 2, 8 and
+16 and for the filter on fixed Iset sources of 1, 4 and 8 uA, from the same runs:
+
+![f0 against temperature, tracked and on fixed Iset](doc/img/track.png)
+
+Ports of the subcircuit `lowmibq_track`, in order.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 0.95 to 1.1 V |
+| vss | supply | ground |
+| vin | input | signal input, taken about vcm |
+| vcm | input | signal ground at vdd/2, from an external source |
+| vo | output | low-pass output about vcm, for a load of 2 pF |
+| io1 | output | current +gm4 (vo − vcm) |
+| io2 | output | current −gm4 (vo − vcm) |
+| iref | input | reference current of the bias tree and of the tracking bias, sunk from vdd, 1 uA |
+| en | input | enable, active high at vdd level; low turns the tracking bias off |
+| code3 | input | word bit 3, static at vdd or vss |
+| code2 | input | word bit 2 |
+| code1 | input | word bit 1 |
+| code0 | input | word bit 0 |
+
 ## Usage
 
 The project needs `signoff` (the sign-off command), ngspice 45 with OSDI, Icarus Verilog (iverilog
@@ -136,11 +189,12 @@ signoff/pending, and `SIGNOFF FAIL` that something unlisted failed.
 | `make inner_wells` | the schematic's ac and tune benches at every corner with and without the stacks' inner well junctions |
 | `make divider_weight` | OTA1's divider weight and Q with the mended divider and the first cut's |
 | `make model_records` | on the real-number model, with the parameters fitted in the last sign-off run: THD against amplitude at 1 kHz, f0 over 0 to 70 C at Iset 1, 2, 4 and 8 uA, in build/records/model |
-| `make datasheet_plots` | doc/img/response.png, tuning.png, noise.png and thd.png from the last sign-off run and the model's record, drawn with matplotlib |
+| `make datasheet_plots` | doc/img/response.png, tuning.png, noise.png and thd.png from the last sign-off run and the model's record, and track.png with make track_sweep's runs, drawn with matplotlib |
 | `make loads` | the ac bench at tt with 2 and 10 pF on vo, and with iset3 at 1 uA and the other pins at 4 uA, core extracted |
 | `make thd_mismatch` | the thd bench on 30 mismatch samples at slow and at slow and 70 C, each run printing its part's offset, core extracted (`SAMPLES=N`) |
 | `make offset_parts` | OTA1's input offset split into its matched pairs at tt, slow, slow and 70 C, and fast, by scripts/offset_parts.py |
 | `make model_thd` | the model's THD at 150 mV against the thd bench's at every corner, in build/model_thd/table.md |
+| `make track_sweep` | the tracked filter's track bench at codes 2 and 16 at every corner, and the ac bench at tt on fixed Iset of 1, 4 and 8 uA at 0, 27 and 70 C, core extracted (`JOBS=N` parallel runs) |
 | `make tolerances` | thd, tone and ac at tt and fast solved again at reltol 1e-4 and vntol 1e-6, in a copy of the project without the benches' eased tolerances |
 | `make venv-plot` | the virtual environment with matplotlib |
 | `make clean` | removes build/ |

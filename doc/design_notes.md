@@ -455,6 +455,92 @@ In the same run the late deck stopped at slow 100 us into the supply ramp with t
 6.25e-17 s on the junction of OTA1's bp1 well, as the startup deck once did. It now takes the
 startup deck's charge tolerance of 1e-18 C, and reads 0.0106 ms at slow.
 
+## f0 against the supply
+
+The ac bench read f0 +0.89% higher at 1.1 V than at 1.0 V, and 0.42% lower at 0.95 V, at tt
+with ideal Iset sources (schematic runs of 2026-12-25, 21:00 UTC, with no mismatch). At slow it
+read -0.21 and +0.74%, at fast -0.48 and +0.84%. Runs with one branch of the bias tree replaced
+by an ideal sink gave the terms at tt. The tail-bias stack xmb1a/xmb1b made -0.47 and +0.87%,
+because its drain sits at vbp, vdd less the tail diode's vsg, so its vds follows vdd one for one
+and its current moves about 12% per volt. The input-gate replica's copies sit near triode and
+gave +0.14 and -0.12%, against the stack. Pair, sinks, cascodes and wells gave the rest, -0.08
+and +0.13%. f0 follows the tail current to about the 0.72 power.
+
+Each stack now has an nmos cascode (40u/3u, gate on vcn) between it and the tail diode. At tt
+the ac bench then reads +0.03 and +0.06%, at slow +0.32 and -0.16%, at fast -0.10 and +0.14%.
+The stack's vds falls from about 0.33 to 0.19 V, so f0 at a fixed Iset drops by 1.4% at tt
+(4963 against 5034 Hz, schematic). The Q error moves by at most 0.1 points, the offset by at most
+2.3 mV and the output stacks' margins by at most 2.4 mV, and every bulk stays within 2.3 mV of
+its divider value. At slow and 0.95 V the cascode sits 36 mV below
+its own vdsat while the stack keeps 44 mV above its own, and the stack's current still holds
+within 0.07% over the supply range. There, vbp is 0.28 V, and a 30 mV margin on both the stack
+and its cascode would need about 0.33 V, so no size reaches both. These alternatives were also
+run and not taken:
+
+| Variant | Result |
+|---|---|
+| cascode 30u/3u | stack 29 mV above vdsat, cascode 22 mV below |
+| cascode 30u/2u | the first operating point at slow was a false one |
+| one sink unit with two tail-diode units, 8 uA more | stack 25 mV above, cascode 4 mV below |
+| cascode gated from vbn | stacks 47 to 63 mV below vdsat, tails 7% low |
+| stack of four units a side, four times the area | supply term only 0.63 times as large |
+
+The cascodes' sources start from a nodeset at 0.2 V, because vcn is drawn from vbp and the
+cascode closes a loop through it. Without it the operating point at slow and 0.95 V fell back to
+source stepping (316 s against 69 s).
+
+## Tracking bias
+
+The tracking bias makes the unit current Iu from two shares into one pmos reference diode. The
+iref share is two of the bias tree's xmref devices in series on the iref net, so it takes iref/2
+without a second diode on that net. The PTAT share is a copy of a beta multiplier's current:
+xmn1 12u/12u against xmn2 eight fingers of 12u/12u over rppd 0.5u/340u, about 0.39 uA at tt.
+The PTAT share is 0.45 of Iu, and the reference's fingers (6.97 um against the units' 8 um)
+scale the sum to Iu = 1 uA at tt and 27 C. Each output holds one always-on unit and groups of
+1, 2, 4 and 8 units of 8u/8u at Iu/2, each unit with its own 8u/2u cascode, and the groups'
+gates switch between the reference and vdd through transmission gates. A narrow cascode on
+xmn2 holds its drain near 4 UT at 70 C, so Iptat bends down when hot as the filter's drift does;
+with wide cascodes Iu ended 0.6% high at both 0 and 70 C.
+
+The resistor was chosen from four candidates, each with its share set for equal errors at 0 and
+70 C at tt against the aim from the filter's f0 at fixed Iset (records/track_resistor.toml,
+track_bias into the bias tree at code 8, schematic, before the tail-bias cascodes). rppd alone
+gave the smallest error at tt (+0.30 and +0.25%) and the smallest spread of Iu at 27 C over the
+corners (0.948 to 1.059 uA), and was kept. A 25% share of rhigh lowered the worst corner error
+from -1.06 to -0.87% but widened the spread.
+
+The track_block bench (schematic, 2026-12-25) reads Iu 1.000, 0.905 and 1.114 uA at tt, slow and
+fast, each at the corner's own temperature, every output monotonic over codes 2 to 16, at least
+116 mV of vds - vdsat on the outputs at 0.95 V, Iu within 0.21 to 0.39% over the supply range,
+2.01 uA of its own supply current at tt and 0.94 nA with en low (16.8 nA at fast and 70 C, about
+7 nA of it the DAC's pmos leaking into the bias tree). Over 30 mismatch samples at tt Iu's 3 sigma
+is 3.5% of its mean, most of it xmref's own mismatch, and iset1 against iset2 is 0.62%. The
+block alone starts from a 10 us supply ramp within 21, 29 and 15 us at tt, slow and fast. The
+start-up branch's injector carries nothing once the loop runs, while its sense branch keeps
+about 40 nA.
+
+The track bench sets the temperature inside the deck with `option temp`. A separate ac run of
+the tracked filter at tt with the corner's temperature at 70 C read 5016.5 Hz, where
+the track bench's 70 C case read 5016.5 Hz in its run at tt (both schematic, 2026-12-25), so the
+option reaches the kit's models.
+
+The sign-off rows judge code 8. `make track_sweep` (2026-12-25, 22:35 UTC, core extracted) ran
+codes 2 and 16 at every corner:
+
+| Corner | Code | f0 at 0, 27, 70 C (Hz) | Drift at 0 and 70 C | Supply at 0.95 and 1.1 V | Q error |
+|---|---|---|---|---|---|
+| tt | 2 | 1616, 1616, 1640 | -0.02, +1.45% | -0.08, +0.27% | +1.74% |
+| tt | 16 | 7996, 7999, 7967 | -0.03, -0.39% | -0.97, +0.68% | +1.33% |
+| slow | 2 | 1419, 1417, 1444 | +0.12, +1.87% | +0.05, +0.13% | +1.81% |
+| slow | 16 | 6984, 6852, 6589 | +1.91, -3.84% | -2.14, +0.94% | +0.95% |
+| fast | 2 | 1871, 1874, 1890 | -0.12, +0.90% | -0.17, +0.31% | +1.84% |
+| fast | 16 | 9218, 9260, 9304 | -0.46, +0.47% | -0.57, +0.52% | +1.78% |
+
+The supply figures are taken against 1.0 V at 27 C. At code 16 and slow, f0 follows the supply
+and falls when hot, because at Iset 8 uA and 0.95 V the tail-bias stacks sit 37 mV below vdsat.
+Code 2 runs high when hot at tt and slow, since the PTAT share was set at code 8. Both cases stand
+in signoff/pending.
+
 ## CPU time of the sign-off run
 
 The first cut's sign-off run spent 87% of 325 CPU-minutes in 187 ac runs, each solving three
