@@ -2,8 +2,10 @@ lowmibq late: settling of vo when the bias currents arrive 100 ms after the supp
 .include benches/surroundings.spice
 
 * as in the startup deck, the step fell to 6e-17 s on a bulk well junction
-* at slow and stopped the run; a charge tolerance of 1e-18 C lets it through
-.option chgtol=1e-18
+* at slow and stopped the run; a charge tolerance of 1e-18 C let it through
+* until the tail-bias stacks gained their cascodes, and a truncation error
+* factor of 1 in place of 7 now takes it through, as in the tracked startup
+.option chgtol=1e-18 trtol=1
 
 * supply and vcm ramp up in 10 us, the bias currents at 100 ms
 .param supply_from=0 bias_from=0 bias_at=100m

@@ -55,6 +55,10 @@ IU_TEMPS_C = (0.0, 27.0, 70.0)
 IU_FIGURES = ("iu_cold_ua", "iu_room_ua", "iu_hot_ua")
 IU_TEMP_REF_C = 27.0
 
+# the tracked filter is compared at the corner's process and supply and at 27 C, where its
+# operating point converges at every corner
+TRACK_TEMP_C = 27.0
+
 # linear range from a sine of the thd bench's amplitude and frequency
 SINE_V = 0.15
 SINE_HZ = 1e3
@@ -681,6 +685,7 @@ def track_filter_run(corner):
         nets.update(re.findall(r"v\(([^)]+)\)", formula))
     deck = corner.deck("model_track.sp", "model_track", {
         "@WORD@": str(TRACK_WORD),
+        "@TEMP@": f"{TRACK_TEMP_C:g}",
         "@BULK_CHECK@": bulk_check(wiring, "bulk_mv"),
         "@SAVE@": "save " + " ".join(sorted(nets)),
     }, with_surroundings=("track_surroundings.spice", TRACK_TOP_CELLS))
@@ -792,11 +797,11 @@ def main():
 
     q_formula_err_pct = q_formula_err(gm[0, 4], gm2, transistors["c1_f"], transistors["c2_f"])
 
-    # the tracked filter at code 8 and the corner's temperature, with Iu(T) from the bias block
+    # the tracked filter at code 8 and 27 C, with Iu(T) from the bias block
     parameters.update(IU_A=iu_a, IU_TC1_PER_K=iu_tc1_per_k, IU_TC2_PER_K2=iu_tc2_per_k2)
     track_f0_transistors_hz, track_bulk_err_mv = track_filter_run(corner)
-    track_iset_a = tracked_iset(parameters, TRACK_WORD, corner.temp_c)
-    track_f0_model_hz = model_f0(corner, parameters, track_iset_a, TRACK_WORD)
+    track_iset_a = tracked_iset(parameters, TRACK_WORD, TRACK_TEMP_C)
+    track_f0_model_hz = model_f0(corner, dict(parameters, TEMP_C=TRACK_TEMP_C), track_iset_a, TRACK_WORD)
     track_f0_err_pct = 100 * (track_f0_model_hz / track_f0_transistors_hz - 1)
 
     record = {

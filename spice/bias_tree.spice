@@ -3,8 +3,9 @@
 + vbp1 vbn1 vcn1 vcp1 vbp2 vbn2 vcn2 vcp2 vbp3 vbn3 vcn3 vcp3 vbp4 vbn4 vcn4 vcp4
 
 * input-gate replica
-* the iref diode and two equal copies draw 2 uA, one input device's current
-* at iset 4 uA
+* the iref diode and two equal copies aim at 2 uA, one input device's current
+* at iset 4 uA; the copies sit near triode, so they draw 1.8 uA at tt and
+* 1.2 uA at slow and 0.95 V
 xmref iref iref vss vss sg13_lv_nmos w=4u l=4u
 xmg1 vg iref vss vss sg13_lv_nmos w=4u l=4u
 xmg2 vg iref vss vss sg13_lv_nmos w=4u l=4u

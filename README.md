@@ -52,34 +52,46 @@ late decks stopped at slow (design notes, "Bulks after start-up, and the late de
 
 | Row | Limit | Figure | Corners of the run |
 |---|---|---|---|
-| f0_typ | 4750 to 5250 Hz at tt | 4937 Hz | tt |
-| f0 | 3750 to 6250 Hz | 4283 (slow, 70 C) to 5716 Hz (fast, 0 C) | every corner at 0 and 70 C |
-| q_err | within ±10 %, 3σ of 30 samples | −0.43 to +2.00 % | every corner, 30 samples each |
-| q_err_hot | within ±10 %, 3σ of 30 samples at 70 C | −0.17 to +1.55 % | tt and slow at 70 C |
-| q_err_cold | within ±10 % at 0 C | +1.04 to +1.84 % | every corner at 0 C |
+| f0_typ | 4750 to 5250 Hz at tt | 4866 Hz | tt |
+| f0 | 3750 to 6250 Hz | 4266 (slow, 70 C) to 5552 Hz (fast, 0 C) | every corner at 0 and 70 C |
+| q_err | within ±10 %, 3σ of 30 samples | −0.42 to +1.82 % | every corner, 30 samples each |
+| q_err_hot | within ±10 %, 3σ of 30 samples at 70 C | −0.12 to +1.42 % | tt and slow at 70 C |
+| q_err_cold | within ±10 % at 0 C | +1.07 to +1.75 % | every corner at 0 C |
 | dcgain_hot | within ±2 dB of the 500 Hz gain, 3σ at 70 C | −0.66 (slow) to +0.20 dB | tt and slow at 70 C, 30 samples each |
 | dcgain_hot_fast | as dcgain_hot, on fast | −0.12 to +0.20 dB | fast, 30 samples |
-| offset | within ±90 mV, 3σ of 30 samples | −47.2 (slow) to +46.2 mV (fast) | every corner, 30 samples each |
-| offset_hot | within ±90 mV, 3σ at 70 C | −61.6 to +63.6 mV (slow) | tt and slow at 70 C |
-| thd | at most 1 % at 150 mV peak, 1 kHz | 0.29 to 0.39 % (slow) | every corner |
+| offset | within ±90 mV, 3σ of 30 samples | −50.3 (slow) to +48.1 mV (fast) | every corner, 30 samples each |
+| offset_hot | within ±90 mV, 3σ at 70 C | −61.8 to +63.8 mV (slow) | tt and slow at 70 C |
+| thd | at most 1 % at 150 mV peak, 1 kHz | 0.30 to 0.40 % (slow) | every corner |
 | noise | at most 3 mV rms, 10 Hz to 5 kHz | 0.29 to 0.42 mV rms (fast) | every corner |
-| power | at most 160 uW at tt, Iset 4 uA | 84.8 uW | tt |
-| func_typ | 20 kHz tone at least 22 dB below the 1 kHz tone | 24.1 dB | tt |
-| func | 1 kHz tone gain within ±1 dB | −0.31 (fast) to −0.19 dB | every corner |
-| follower_pm | OTA3 loop phase margin at least 60° | 81.4 (fast) to 82.7° | every corner |
-| startup | vo settled within 20 mV in at most 100 ms, every bulk within 30 mV and each OTA's two bulks within 5 mV at 300 ms | 0.105 to 0.181 ms (slow) | every corner |
+| power | at most 160 uW at tt, Iset 4 uA | 84.5 uW | tt |
+| func_typ | 20 kHz tone at least 22 dB below the 1 kHz tone | 24.3 dB | tt |
+| func | 1 kHz tone gain within ±1 dB | −0.32 (fast) to −0.19 dB | every corner |
+| follower_pm | OTA3 loop phase margin at least 60° | 81.7 (fast) to 82.8° | every corner |
+| startup | vo settled within 20 mV in at most 100 ms, every bulk within 30 mV and each OTA's two bulks within 5 mV at 300 ms | 0.107 to 0.197 ms (slow) | every corner |
 | model_f0 | real-number model f0 within ±3 % of the transistors at Iset 4 uA | −0.67 (fast) to −0.03 % | every corner |
-| tune_ratio (stretch) | f0 at Iset 8 uA over f0 at Iset 1 uA at least 4 | 4.61 (slow) to 4.70 | every corner |
+| tune_ratio (stretch) | f0 at Iset 8 uA over f0 at Iset 1 uA at least 4 | 4.77 (slow) to 4.93 | every corner |
 | tune_monotonic (stretch) | f0 rises at every Iset step | rises at every step | every corner |
 | dynamic_range (stretch) | at least 40 dB at tt | 54.0 dB | tt |
-| tone_dcgain (own row) | DC gain shift within ±2 dB under a 100 mV, 20 kHz tone | −0.151 (tt) to −0.009 dB | tt and fast |
-| q_err_tuning (own row) | Q within ±10 % at Iset 1 and 8 uA | −3.26 (fast) to +1.24 % | every corner |
-| q_err_10pf (own row) | Q within ±10 % with 10 pF on vo | +3.27 to +3.74 % | every corner |
-| f0_10pf (own row) | f0 within 3750 to 6250 Hz with 10 pF on vo | 4651 (slow) to 5307 Hz | every corner |
+| tone_dcgain (own row) | DC gain shift within ±2 dB under a 100 mV, 20 kHz tone | −0.150 (tt) to −0.011 dB | tt and fast |
+| q_err_tuning (own row) | Q within ±10 % at Iset 1 and 8 uA | −3.70 (fast) to +1.23 % | every corner |
+| q_err_10pf (own row) | Q within ±10 % with 10 pF on vo | +3.30 to +3.70 % | every corner |
+| f0_10pf (own row) | f0 within 3750 to 6250 Hz with 10 pF on vo | 4616 (slow) to 5189 Hz | every corner |
 | late_bias (own row) | vo settled within 20 mV at most 100 ms after late bias | 0.0106 to 0.0113 ms | every corner |
 | model_f0_iset1 (own row) | model f0 within ±3 % of the transistors at Iset 1 uA | −1.55 (fast) to −0.08 % | every corner |
 | model_f0_iset8 (own row) | model f0 within ±3 % of the transistors at Iset 8 uA | −0.45 (fast) to −0.14 % | every corner |
 | q_formula_err (own row) | sqrt(gm1 C2 / (gm2 C1)) within ±5 % of 0.7071 | +1.24 to +1.58 % | every corner |
+| track_drift (own row) | tracked f0 at code 8 within ±2 % of its 27 C value at 0 and 70 C | +0.40 (fast) to +0.89 % (tt) | every corner's process, supply and passives |
+| track_supply (own row) | tracked f0 at code 8 within ±1 % from 0.95 to 1.1 V | +0.24 % | tt |
+| track_f0_typ (own row) | tracked f0 at code 8 within 4750 to 5250 Hz | 4874 Hz | tt |
+| track_f0 (own row) | tracked f0 at code 8 within 3750 to 6250 Hz, 0 to 70 C | 4289 (slow) to 5643 Hz (fast) | every corner |
+| track_q (own row) | tracked Q within ±10 %, 0 to 70 C | +1.07 to +1.74 % (fast) | every corner |
+| track_startup (own row) | vo and the iset pins settled within 100 ms of a supply ramp | 0.100 to 0.138 ms (slow) | every corner |
+| track_wake (own row) | vo and the iset pins settled within 100 ms of en's rise | 0.015 ms | tt |
+| track_iu_typ (own row) | Iu within 0.95 to 1.05 uA | 1.000 uA | tt |
+| track_iu_spread (own row) | Iu's sigma/mean at most 0.0167 (3σ within 5 %) | 0.0115 | tt, 30 samples |
+| track_iset12_spread (own row) | iset1 against iset2 within ±3 %, 3σ | −0.64 to +0.61 % | tt, 30 samples |
+| track_dac_monotonic (own row) | every output rises with every code from 2 to 16 | rises | every corner |
+| track_extra_current (own row) | tracking bias's own supply current at most 4 uA | 1.72 (slow) to 2.39 uA (fast) | every corner |
 
 The corners are tt (1.0 V, 27 C), slow (ss, 0.95 V, 0 C, wcs passives) and fast (ff, 1.1 V,
 70 C, bcs passives), with the temperature ends that each row names. That CI run took 31.5 minutes
@@ -129,11 +141,11 @@ always on. Word 0 (code 1, Iset 0.5 uA) lies below the signed-off range and must
 | Code | Word (code3..code0) | Iset at Iu = 1 uA | f0 at tt, 27 C |
 |---|---|---|---|
 | 2 | 0001 | 1 uA | 1616 Hz |
-| 8 | 0111 | 4 uA | 4971 Hz |
+| 8 | 0111 | 4 uA | 4874 Hz |
 | 16 | 1111 | 8 uA | 7999 Hz |
 
 Codes 2 and 16 are from `make track_sweep` (2026-12-25, 22:35 UTC, core extracted), code 8 from
-the track bench at tt (`signoff sim`, 2026-12-25, 22:27 UTC, schematic). The plot shows f0 against temperature at tt for the tracked filter at codes 2, 8 and
+the clean-clone CI run's track bench at tt (core extracted). The plot shows f0 against temperature at tt for the tracked filter at codes 2, 8 and
 16 and for the filter on fixed Iset sources of 1, 4 and 8 uA, from the same runs:
 
 ![f0 against temperature, tracked and on fixed Iset](doc/img/track.png)

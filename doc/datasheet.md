@@ -53,7 +53,7 @@ Ports of the subcircuit `lowmibq`, in order.
 | vdd | supply | 0.95 to 1.1 V |
 | vss | supply | ground |
 | vin | input | signal input, taken about vcm |
-| vcm | input | signal ground at vdd/2, from an external source that supplies about 2 uA into the pin |
+| vcm | input | signal ground at vdd/2, from an external source that supplies 1.2 to 1.8 uA into the pin |
 | vo | output | low-pass output about vcm, for a load of 2 to 10 pF |
 | io1 | output | current +gm4 (vo − vcm) |
 | io2 | output | current −gm4 (vo − vcm) |
@@ -72,8 +72,11 @@ Ports of the subcircuit `lowmibq`, in order.
 | Bias current iset1 to iset4 | 1 | 4 | 8 | uA |
 | Reference current iref | | 1 | | uA |
 | Signal ground vcm, from an external source | | vdd/2 | | V |
-| Current drawn from vcm (input-gate replica) | | 2 | | uA |
+| Current drawn from vcm (input-gate replica) | 1.2 | 1.8 | | uA |
 | Load capacitance on vo | | 2 | 10 | pF |
+
+The current drawn from vcm is from schematic operating points at 1.0 V, tt and at 0.95 V, slow
+(design notes, f0 against the supply).
 
 ## Electrical characteristics
 
@@ -210,6 +213,29 @@ model agrees within −1.55 to −0.03 % at Iset 1, 4 and 8 uA at each corner's 
 | fast | 0 | 1971 | 3415 | 5750 | 9406 |
 | fast | 27 | 1904 | 3300 | 5556 | 9087 |
 | fast | 70 | 1814 | 3143 | 5291 | 8654 |
+
+## Tracked filter
+
+lowmibq_track is lowmibq with the tracking bias on its four iset pins. The tracking bias sets
+every Iset to code · Iu / 2 from one unit current Iu, made of a share of iref and a share of a
+weak-inversion beta multiplier's PTAT current over rppd, so that f0 holds from 0 to 70 C. Iu is
+1 uA at tt and 27 C and rises by about +1600 ppm/K. One unit of each output is always on, and
+the pins code3 to code0 add binary groups, so code = word + 1 and words 1 to 15 give codes 2 to
+16, Iset 1 to 8 uA. Word 0 (code 1, 0.5 uA) lies below the characterized range. The DAC's
+outputs are cascoded, and so are the bias tree's tail-bias stacks, so f0 holds over the supply
+range. The beta multiplier carries its own start-up branch. With en low every branch of the
+tracking bias is off, and the filter's bias currents with it.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss, vin, vcm, vo, io1, io2 | | as in lowmibq |
+| iref | input | reference current of the bias tree and of the tracking bias, sunk from vdd, 1 uA |
+| en | input | enable, active high at vdd level |
+| code3 to code0 | input | the word, static at vdd or vss levels |
+
+@TRACK_TABLES@
+
+![f0 against temperature, tracked and on fixed Iset](img/track.png)
 
 ## Real-number model
 

@@ -485,6 +485,11 @@ run and not taken:
 | cascode gated from vbn | stacks 47 to 63 mV below vdsat, tails 7% low |
 | stack of four units a side, four times the area | supply term only 0.63 times as large |
 
+The same operating points read the input-gate replica's current at 1.81 uA at tt and 1.21 uA at
+slow and 0.95 V, against the 2 uA that the bias tree aims at, because its copies xmg1 and xmg2
+sit near triode (vds 0.04 to 0.16 V). The datasheet gives these figures for the current drawn
+from vcm.
+
 The cascodes' sources start from a nodeset at 0.2 V, because vcn is drawn from vbp and the
 cascode closes a loop through it. Without it the operating point at slow and 0.95 V fell back to
 source stepping (316 s against 69 s).
