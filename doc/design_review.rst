@@ -307,8 +307,8 @@ the cold DC gain rows).
      - serious
      - No loop on a small bulk step: the unit current is shaped open-loop from iref and a beta
        multiplier over rppd, whose error is a mirror offset against 60 to 90 mV.
-     - built (track_bias.spice); Iu's 3σ is 3.5 % of its mean and iset1 against iset2 0.62 %
-       at tt (30 samples, schematic)
+     - built (track_bias.spice); Iu's σ is 1.15 % of its mean and iset1 against iset2 reads
+       −0.64 to +0.61 % (3σ) at tt (30 samples, CI run of 2026-12-25, 22:47 UTC)
      - rows track_iu_spread, track_iset12_spread, track_f0_typ and track_f0
    * - E2
      - A tuning ratio of 8 drives Iset out of the signed-off range (up to 13.8 uA at fast and

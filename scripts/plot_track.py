@@ -75,7 +75,7 @@ def main():
             series.append((f"fixed Iset {iset} uA", CODE_COLOURS[ISET_CODE[iset]], None, TEMPS_C, f0))
             sources.append(f"  Iset {iset} uA: {folders[0].parent}/tt_iset_{iset}u_temp_* ({netlist_of(folders[0])})")
         title = ["f0 against temperature at tt, tracked and on fixed Iset sources"] + sources
-        size = draw(args.out, title, "temperature (C)", "f0 (Hz)", series, y_log=True, legend="upper right")
+        size = draw(args.out, title, "temperature (C)", "f0 (Hz)", series, y_log=True, legend="center right")
     except PlotError as error:
         print(f"plot_track: {error}", file=sys.stderr)
         return 1

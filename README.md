@@ -40,15 +40,16 @@ copies io1 and io2.
 ## Results
 
 Limits are the specification's locked rows and the project's own rows. Every figure below is
-from the sign-off run inside the clean-clone CI run of 2026-12-25, 18:46 to 19:18 UTC (.ci/run,
-commit "Startup holds every bulk within 30 mV ..."), with the core (OTA1, OTA2, C1 and C2) drawn
-by layout/lowmibq_core.py and extracted, inside a filter whose OTA3, OTA4 and bias tree are the
-schematic. signoff's own table calls these rows "met on the schematic", since those other blocks
-have no layout; its runs hold the extracted core (the run folders' cells.spice). lowmibq_core
-signs off alone in the same run with zero DRC errors, an LVS match and core_f0_typ 4937 Hz, and
-both configurations end SIGNOFF PASS, with both circuit faults and the layout fault caught. The
-`make signoff` run of 17:12 UTC gave every figure value for value, except that its startup and
-late decks stopped at slow (design notes, "Bulks after start-up, and the late deck at slow").
+from the sign-off run inside the clean-clone CI run of 2026-12-25, 22:47 to 23:30 UTC (.ci/run,
+commit "Tracking bias: ..."), with the core (OTA1, OTA2, C1 and C2) drawn by
+layout/lowmibq_core.py and extracted, inside a filter whose OTA3, OTA4, bias tree and tracking
+bias are the schematic. signoff's own table calls these rows "met on the schematic", since those
+other blocks have no layout; its runs hold the extracted core (the run folders' cells.spice).
+That run ended SIGNOFF FAIL: the model bench and the late deck stopped at slow, so the rows of
+the model and late_bias had no figure at slow, and the model fault could not be judged. Both were
+mended, and their rows' figures are from the clean-clone CI run of 2026-12-25 23:47 to 2026-12-26 00:31 UTC (commit "Late deck at slow ...", 44.0 minutes, SIGNOFF PASS). lowmibq_core signed off
+alone in both runs with zero DRC errors, an LVS match, core_f0_typ 4866 Hz and the layout
+fault caught.
 
 | Row | Limit | Figure | Corners of the run |
 |---|---|---|---|
@@ -68,7 +69,7 @@ late decks stopped at slow (design notes, "Bulks after start-up, and the late de
 | func | 1 kHz tone gain within ±1 dB | −0.32 (fast) to −0.19 dB | every corner |
 | follower_pm | OTA3 loop phase margin at least 60° | 81.7 (fast) to 82.8° | every corner |
 | startup | vo settled within 20 mV in at most 100 ms, every bulk within 30 mV and each OTA's two bulks within 5 mV at 300 ms | 0.107 to 0.197 ms (slow) | every corner |
-| model_f0 | real-number model f0 within ±3 % of the transistors at Iset 4 uA | −0.67 (fast) to −0.03 % | every corner |
+| model_f0 | real-number model f0 within ±3 % of the transistors at Iset 4 uA | −0.73 (fast) to −0.10 % | every corner |
 | tune_ratio (stretch) | f0 at Iset 8 uA over f0 at Iset 1 uA at least 4 | 4.77 (slow) to 4.93 | every corner |
 | tune_monotonic (stretch) | f0 rises at every Iset step | rises at every step | every corner |
 | dynamic_range (stretch) | at least 40 dB at tt | 54.0 dB | tt |
@@ -76,10 +77,11 @@ late decks stopped at slow (design notes, "Bulks after start-up, and the late de
 | q_err_tuning (own row) | Q within ±10 % at Iset 1 and 8 uA | −3.70 (fast) to +1.23 % | every corner |
 | q_err_10pf (own row) | Q within ±10 % with 10 pF on vo | +3.30 to +3.70 % | every corner |
 | f0_10pf (own row) | f0 within 3750 to 6250 Hz with 10 pF on vo | 4616 (slow) to 5189 Hz | every corner |
-| late_bias (own row) | vo settled within 20 mV at most 100 ms after late bias | 0.0106 to 0.0113 ms | every corner |
-| model_f0_iset1 (own row) | model f0 within ±3 % of the transistors at Iset 1 uA | −1.55 (fast) to −0.08 % | every corner |
-| model_f0_iset8 (own row) | model f0 within ±3 % of the transistors at Iset 8 uA | −0.45 (fast) to −0.14 % | every corner |
-| q_formula_err (own row) | sqrt(gm1 C2 / (gm2 C1)) within ±5 % of 0.7071 | +1.24 to +1.58 % | every corner |
+| late_bias (own row) | vo settled within 20 mV at most 100 ms after late bias | 0.0105 (slow) to 0.0112 ms | every corner |
+| model_f0_iset1 (own row) | model f0 within ±3 % of the transistors at Iset 1 uA | −2.18 (fast) to −0.14 % | every corner |
+| model_f0_iset8 (own row) | model f0 within ±3 % of the transistors at Iset 8 uA | −0.44 (fast) to −0.01 % | every corner |
+| q_formula_err (own row) | sqrt(gm1 C2 / (gm2 C1)) within ±5 % of 0.7071 | +1.27 to +1.57 % | every corner |
+| model_track_f0 (own row) | tracked model f0 at code 8 and 27 C within ±3 % of the transistors | −0.81 (slow) to +0.19 % | every corner's process and supply |
 | track_drift (own row) | tracked f0 at code 8 within ±2 % of its 27 C value at 0 and 70 C | +0.40 (fast) to +0.89 % (tt) | every corner's process, supply and passives |
 | track_supply (own row) | tracked f0 at code 8 within ±1 % from 0.95 to 1.1 V | +0.24 % | tt |
 | track_f0_typ (own row) | tracked f0 at code 8 within 4750 to 5250 Hz | 4874 Hz | tt |
@@ -94,11 +96,14 @@ late decks stopped at slow (design notes, "Bulks after start-up, and the late de
 | track_extra_current (own row) | tracking bias's own supply current at most 4 uA | 1.72 (slow) to 2.39 uA (fast) | every corner |
 
 The corners are tt (1.0 V, 27 C), slow (ss, 0.95 V, 0 C, wcs passives) and fast (ff, 1.1 V,
-70 C, bcs passives), with the temperature ends that each row names. That CI run took 31.5 minutes
-of wall time (1887 s) on 8 cores, against the aim of 30.
+70 C, bcs passives), with the temperature ends that each row names. The CI run of 22:47 UTC took
+42.6 minutes of wall time (2558 s) on 8 cores and the one of 23:47 UTC 44.0 minutes (2642 s),
+both against the aim of 30, and both configurations of the second ended SIGNOFF PASS with every
+fault caught.
 
-With 10 pF on vo Q reads +3.27 to +3.74 %, and with iset3 at 1 uA and the other pins at 4 uA the
-ac bench reads +4.69 % at tt (`make loads`, 2026-12-25, 18:14 UTC, core extracted), where the
+With 10 pF on vo Q reads +3.30 to +3.70 %. With iset3 at 1 uA and the other pins at 4 uA the
+ac bench read +4.69 % at tt (`make loads`, 2026-12-25, 18:14 UTC, core extracted, before the
+tail-bias stacks gained their cascodes), where the
 landed filter read +13.9 % and +20.6 %; with both at once it reads +12.65 %, so the datasheet
 allows iset3 below 4 uA only with 2 pF on vo. THD
 on 30 mismatch samples (`make thd_mismatch`, schematic) reads 0.32 to 0.63 % at slow and 0 C but

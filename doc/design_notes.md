@@ -546,6 +546,16 @@ and falls when hot, because at Iset 8 uA and 0.95 V the tail-bias stacks sit 37 
 Code 2 runs high when hot at tt and slow, since the PTAT share was set at code 8. Both cases stand
 in signoff/pending.
 
+In the CI run of 22:47 UTC the model bench stopped at slow: its tracked deck's operating point at
+0 C failed dynamic gmin, true gmin and source stepping, with NaN on the DAC's nodes, while the
+track bench's own 0 C case in the same run failed both gmin steppings and then converged by
+source stepping. The model bench now compares the tracked filter at 27 C at every corner's
+process and supply, where the operating point converged at slow in a trial of the same deck. The
+same run's late deck stopped at slow 0.1 ms into the supply ramp on OTA1's bulk well junction
+(time step 6.25e-17 s), as it did before its charge tolerance was set; the tail-bias cascodes
+changed the ramp, and a truncation error factor of 1, which takes the tracked startup deck
+through the same junction when en falls, gives 0.0105 ms at slow (signoff sim, core extracted).
+
 ## CPU time of the sign-off run
 
 The first cut's sign-off run spent 87% of 325 CPU-minutes in 187 ac runs, each solving three
@@ -559,30 +569,43 @@ long runs beside the ac runs.
 
 `python3 scripts/run_times.py` reads each run's time from the sign-off run's folders: its
 folder's last write less its deck's write. The table is from the sign-off run inside the
-clean-clone CI run of 2026-12-25 (.ci/run, 18:46 to 19:18 UTC, 1887 s of wall time), which had
-the 8 cores to itself:
+clean-clone CI run of 2026-12-25, 22:47 to 23:30 UTC (.ci/run, 2558 s of wall time, commit
+"Tracking bias: ..."), which had the 8 cores to itself, with the fault runs' folders counted as
+"run":
 
 | Bench | Runs | Minutes, summed | Longest run (s) |
 |---|---|---|---|
-| ac (lowmibq) | 160 | 94.6 | 65 (slow_sample_19) |
-| tone (lowmibq) | 2 | 15.1 | 454 (fast) |
-| tune (lowmibq) | 3 | 14.1 | 597 (slow) |
-| model (lowmibq) | 3 | 11.2 | 325 (slow) |
-| model (fault) | 3 | 9.2 | 221 (slow) |
-| late (lowmibq) | 3 | 8.1 | 172 (slow) |
-| loop (lowmibq) | 3 | 7.0 | 283 (slow) |
-| func (lowmibq) | 3 | 6.9 | 158 (slow) |
-| startup (lowmibq) | 3 | 6.0 | 127 (slow) |
-| thd (lowmibq) | 3 | 5.3 | 115 (slow) |
-| dr (lowmibq) | 1 | 4.9 | 292 (tt) |
-| noise (lowmibq) | 3 | 2.0 | 49 (slow) |
-| power (lowmibq) | 1 | 0.7 | 42 (tt) |
-| ac (lowmibq_core) | 1 | 0.6 | 37 (tt) |
-| ac (fault) | 1 | 0.5 | 31 (tt) |
-| all | 193 | 186.1 | |
+| ac (lowmibq) | 160 | 100.0 | 354 (slow_sample_1) |
+| model (lowmibq) | 3 | 28.4 | 1188 (slow) |
+| track (lowmibq) | 3 | 17.2 | 547 (slow) |
+| model (fault) | 3 | 16.1 | 420 (slow) |
+| tone (lowmibq) | 2 | 15.8 | 493 (fast) |
+| track_startup (lowmibq) | 4 | 11.4 | 394 (slow) |
+| loop (lowmibq) | 3 | 10.4 | 493 (slow) |
+| late (lowmibq) | 3 | 7.4 | 170 (fast) |
+| func (lowmibq) | 3 | 6.5 | 151 (slow) |
+| startup (lowmibq) | 3 | 6.5 | 155 (slow) |
+| track_block (lowmibq) | 33 | 5.4 | 35 (slow) |
+| thd (lowmibq) | 3 | 5.1 | 127 (slow) |
+| tune (lowmibq) | 3 | 4.8 | 122 (slow) |
+| dr (lowmibq) | 1 | 4.6 | 278 (tt) |
+| noise (lowmibq) | 3 | 1.9 | 60 (slow) |
+| ac (fault) | 1 | 0.6 | 37 (tt) |
+| ac (lowmibq_core) | 1 | 0.5 | 27 (tt) |
+| power (lowmibq) | 1 | 0.4 | 27 (tt) |
+| track_block (fault) | 1 | 0.1 | 8 (tt) |
+| all | 234 | 243.0 | |
 
-The ac runs averaged 35 s and ended about 20 minutes into the CI run. The tune bench at slow
-(597 s, four Iset steps with source stepping) and the tone runs (up to 454 s), which start after
-them, and then the model fault's three model-bench runs (221 s at slow), set the end: the CI run
-took 31.5 minutes against the aim of 30. The `make signoff` run of 17:12 UTC, which shared its
-cores with up to six other simulations, took 44.8 minutes and summed 283 run-minutes.
+The tune bench's operating points now go straight to source stepping (122 s at slow, against
+597 s in the run before). The tracked rows added about 34 run-minutes, and the model bench at
+slow grew from 325 to 1188 s: its filter deck alone took 710 s of CPU, and its tracked deck's
+operating point failed there after every stepping (Tracking bias, above). The model fault's
+three model-bench runs (up to 420 s) start last and set the end, so that CI run took 42.6
+minutes against the aim of 30, and the run summed 243 run-minutes, a floor of 30 minutes on 8
+cores before the order of the runs.
+
+The clean-clone CI run of 2026-12-25 23:47 to 2026-12-26 00:31 UTC (commit "Late deck at slow ...", 44.0 minutes, SIGNOFF PASS) (commit "Late deck at slow takes a truncation error factor of
+1 ...") ran with the model bench's tracked comparison at 27 C and the late deck's mend. Its
+sign-off runs summed 226 run-minutes without the fault runs, with the model bench at slow
+863 s, the track bench at slow 579 s and the tone run at fast 570 s the longest; the model
+fault's three model-bench runs again start last and set the end, and the CI run took 44.0 minutes (2642 s) against the aim of 30.
