@@ -546,9 +546,9 @@ and falls when hot, because at Iset 8 uA and 0.95 V the tail-bias stacks sit 37 
 Code 2 runs high when hot at tt and slow, since the PTAT share was set at code 8. Both cases stand
 in signoff/pending.
 
-The tracked startup deck's wake case (en low for 1 ms at tt) first stopped at en's fall with
-the time step at 2.5e-17 s on OTA1's bulk well junction, with en's edges at 1, 10 and 200 us
-alike, although the deck already held the startup deck's charge tolerance. A truncation error
+The tracked startup deck's wake case (en low for 1 ms at tt) first stopped with the time step
+at 2.5e-17 s on a bulk well junction: at en's rise with 1 us edges, and at en's fall with 10 and
+200 us edges, although the deck already held the startup deck's charge tolerance. A truncation error
 factor of 1 in place of 7 takes it through (0.015 ms at tt), and the supply ramps at slow and
 fast still settle (0.138 and 0.100 ms). Nodesets on the tracking bias's inner nodes, taken from
 a tt run, made the tracked filter's operating point at slow slower (7.1 against 1.6 minutes)
