@@ -6,8 +6,8 @@ worst corner with real loads. Findings R1 to R12 come from the first review ("De
 the plan", sections Serious and Minor), S1 to S3 from the second review of the plan, and D1 to
 D10 from the review of the first cut ("Review of the first cut, and of the plan for the drawn
 core and the model"), F1 to F9 from the review of the landed filter ("Review of the landed filter
-with its core drawn"), and E1 to E7 from the review of the plan for the tracking bias and the
-modes, which later work builds. Every fix keeps the specification's limits as they are. Status
+with its core drawn"), E1 to E7 from the review of the plan for the tracking bias and the
+modes, which later work builds, and G1 from a review of the documents after the tracking bias. Every fix keeps the specification's limits as they are. Status
 says whether the fix is in the netlists and the layout (built) and whether the test or run that
 covers it exists yet (pending). Figures in Status are from the sign-off run of 2026-12-25
 (make signoff, 17:12 to 17:57 UTC) with the core drawn and extracted, from ``signoff sim ota``
@@ -359,3 +359,10 @@ the cold DC gain rows).
      - tone and dr made short (dr 3 runs), the tune bench's operating points by source
        stepping alone; one track run per corner, codes 2 and 16 in make track_sweep
      - each bench's CPU time from the sign-off run's folders, in the design notes
+   * - G1
+     - vcm's current, 1.2 to 1.8 uA, held at tt and slow only; pending claimed every row holds
+       with the inner-well junctions, but the tracked drift at fast fails.
+     - minor
+     - Documents narrowed.
+     - built
+     - datasheet's operating conditions and Tracked filter, README, signoff/pending

@@ -82,7 +82,7 @@ fault caught.
 | model_f0_iset8 (own row) | model f0 within ±3 % of the transistors at Iset 8 uA | −0.44 (fast) to −0.01 % | every corner |
 | q_formula_err (own row) | sqrt(gm1 C2 / (gm2 C1)) within ±5 % of 0.7071 | +1.27 to +1.57 % | every corner |
 | model_track_f0 (own row) | tracked model f0 at code 8 and 27 C within ±3 % of the transistors | −0.81 (slow) to +0.19 % | every corner's process and supply |
-| track_drift (own row) | tracked f0 at code 8 within ±2 % of its 27 C value at 0 and 70 C | +0.40 (fast) to +0.89 % (tt) | every corner's process, supply and passives |
+| track_drift (own row) | tracked f0 at code 8 within ±2 % of its 27 C value at 0 and 70 C | +0.40 (fast) to +0.89 % (tt), without the stacks' inner-well junctions; with them, fast fails | every corner's process, supply and passives |
 | track_supply (own row) | tracked f0 at code 8 within ±1 % from 0.95 to 1.1 V | +0.24 % | tt |
 | track_f0_typ (own row) | tracked f0 at code 8 within 4750 to 5250 Hz | 4874 Hz | tt |
 | track_f0 (own row) | tracked f0 at code 8 within 3750 to 6250 Hz, 0 to 70 C | 4289 (slow) to 5643 Hz (fast) | every corner |
@@ -124,14 +124,16 @@ the common-centroid C array and OTA2 its mirror image below:
 
 `lowmibq_track` (spice/lowmibq_track.spice) is the filter with the tracking bias
 (spice/track_bias.spice) on its four iset pins, so its f0 is set by a code and held over
-temperature. At a fixed Iset the OTAs' gm falls as the die warms and f0 drops by about 7.6 % from
-0 to 70 C. The tracking bias sums a share of iref and a share of a weak-inversion beta
-multiplier's PTAT current over an rppd resistor into a unit current Iu, which rises by about
-+1600 ppm/K, and copies it to every iset pin through a current DAC as Iset = code · Iu / 2. Iu is
-1 uA at tt and 27 C, so codes 2 to 16 give Iset 1 to 8 uA, the range that the filter is signed
-off for. The DAC's outputs are cascoded, and each tail-bias stack of the bias tree has a cascode,
-so f0 holds within a few tenths of a percent over the supply range. The beta multiplier has its
-own start-up branch, and en low turns every branch of the tracking bias off.
+temperature, except at fast once the stacks' inner-well junctions, which no netlist carries, are
+added: there the drift fails ±2 %. At a fixed Iset the OTAs' gm falls as the die warms and f0
+drops by about 7.6 % from 0 to 70 C. The tracking bias sums a share of iref and a share of a
+weak-inversion beta multiplier's PTAT current over an rppd resistor into a unit current Iu, which
+rises by about +1600 ppm/K, and copies it to every iset pin through a current DAC as
+Iset = code · Iu / 2. Iu is 1 uA at tt and 27 C, so codes 2 to 16 give Iset 1 to 8 uA, the range
+that the filter is signed off for. The DAC's outputs are cascoded, and each tail-bias stack of the
+bias tree has a cascode, so f0 holds within a few tenths of a percent over the supply range. The
+beta multiplier has its own start-up branch, and en low turns every branch of the tracking bias
+off.
 
 ```
  iref --> iref share (iref/2) ---------------+

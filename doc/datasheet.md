@@ -53,7 +53,7 @@ Ports of the subcircuit `lowmibq`, in order.
 | vdd | supply | 0.95 to 1.1 V |
 | vss | supply | ground |
 | vin | input | signal input, taken about vcm |
-| vcm | input | signal ground at vdd/2, from an external source that supplies 1.2 to 1.8 uA into the pin |
+| vcm | input | signal ground at vdd/2, from an external source that supplies 1.2 to 1.8 uA into the pin at tt and slow, and more than 1.8 uA at fast |
 | vo | output | low-pass output about vcm, for a load of 2 to 10 pF |
 | io1 | output | current +gm4 (vo − vcm) |
 | io2 | output | current −gm4 (vo − vcm) |
@@ -72,11 +72,12 @@ Ports of the subcircuit `lowmibq`, in order.
 | Bias current iset1 to iset4 | 1 | 4 | 8 | uA |
 | Reference current iref | | 1 | | uA |
 | Signal ground vcm, from an external source | | vdd/2 | | V |
-| Current drawn from vcm (input-gate replica) | 1.2 | 1.8 | | uA |
+| Current drawn from vcm (input-gate replica), tt and slow | 1.2 | 1.8 | | uA |
 | Load capacitance on vo | | 2 | 10 | pF |
 
 The current drawn from vcm is from schematic operating points at 1.0 V, tt and at 0.95 V, slow
-(design notes, f0 against the supply).
+(design notes, f0 against the supply). At fast the pin draws more than 1.8 uA, a current that no
+run of the project has measured.
 
 ## Electrical characteristics
 
@@ -220,7 +221,8 @@ model agrees within −2.18 to −0.01 % at Iset 1, 4 and 8 uA at each corner's 
 
 lowmibq_track is lowmibq with the tracking bias on its four iset pins. The tracking bias sets
 every Iset to code · Iu / 2 from one unit current Iu, made of a share of iref and a share of a
-weak-inversion beta multiplier's PTAT current over rppd, so that f0 holds from 0 to 70 C. Iu is
+weak-inversion beta multiplier's PTAT current over rppd, so that f0 holds from 0 to 70 C in the
+netlists signed off, which leave out the stacks' inner-well junctions (below the table). Iu is
 1 uA at tt and 27 C and rises by about +1600 ppm/K. One unit of each output is always on, and
 the pins code3 to code0 add binary groups, so code = word + 1 and words 1 to 15 give codes 2 to
 16, Iset 1 to 8 uA. Word 0 (code 1, 0.5 uA) lies below the characterized range. The DAC's
@@ -259,6 +261,10 @@ Over 30 mismatch samples at tt, Iu's sigma is 1.15 % of its mean and iset1 again
 Codes 2 and 16 are recorded by `make track_sweep` (design notes, Tracking bias). At code 16 and
 slow the drift reaches −3.84 % and f0 falls 2.14 % from 1.0 to 0.95 V, because the tail-bias
 stacks leave saturation at Iset 8 uA and 0.95 V. At code 2 the drift reaches +1.87 % at slow.
+
+These figures leave out the junctions to the substrate of the pseudo-resistor stacks' inner and
+input-end n-wells, which no netlist carries (the 'tool:' row inner_well_junctions in
+signoff/pending). With those junctions the drift at fast fails the ±2 % of track_drift.
 
 ![f0 against temperature, tracked and on fixed Iset](img/track.png)
 
