@@ -7,13 +7,13 @@ the plan", sections Serious and Minor), S1 to S3 from the second review of the p
 D10 from the review of the first cut ("Review of the first cut, and of the plan for the drawn
 core and the model"), F1 to F9 from the review of the landed filter ("Review of the landed filter
 with its core drawn"), E1 to E7 from the review of the plan for the tracking bias and the
-modes, which later work builds, and G1 from a review of the documents after the tracking bias. Every fix keeps the specification's limits as they are. Status
-says whether the fix is in the netlists and the layout (built) and whether the test or run that
-covers it exists yet (pending). Figures in Status are from the sign-off run of 2026-12-25
-(make signoff, 17:12 to 17:57 UTC) with the core drawn and extracted, from ``signoff sim ota``
-of the same day for the MI-OTA's margins, and from ``make crossings`` with the core extracted,
-also of that day (``make crossings SAMPLES=0``, 18:40 UTC, without the mismatch samples of
-the cold DC gain rows).
+modes, which later work builds, and G1 from a review of the documents after the tracking bias.
+Every fix keeps the specification's limits as they are. Status says whether the fix is in the
+netlists and the layout (built) and whether the test or run that covers it exists yet (pending).
+Figures in Status are from the sign-off run of 2026-12-25 (make signoff, 17:12 to 17:57 UTC)
+with the core drawn and extracted, from ``signoff sim ota`` of the same day for the MI-OTA's
+margins, and from ``make crossings`` with the core extracted, also of that day
+(``make crossings SAMPLES=0``, 18:40 UTC, without the mismatch samples of the cold DC gain rows).
 
 .. list-table::
    :header-rows: 1

@@ -99,7 +99,9 @@ The corners are tt (1.0 V, 27 C), slow (ss, 0.95 V, 0 C, wcs passives) and fast 
 70 C, bcs passives), with the temperature ends that each row names. The CI run of 22:47 UTC took
 42.6 minutes of wall time (2558 s) on 8 cores and the one of 23:47 UTC 44.0 minutes (2642 s),
 both against the aim of 30, and both configurations of the second ended SIGNOFF PASS with every
-fault caught.
+fault caught. The clean-clone CI run of 2026-12-26, 10:58 to 11:49 UTC (commit "Documents: vcm's
+current ...", no bench changed) took 50.8 minutes (3049 s) and ended SIGNOFF PASS on both
+configurations.
 
 With 10 pF on vo Q reads +3.30 to +3.70 %. With iset3 at 1 uA and the other pins at 4 uA the
 ac bench read +4.69 % at tt (`make loads`, 2026-12-25, 18:14 UTC, core extracted, before the

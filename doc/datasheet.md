@@ -76,8 +76,8 @@ Ports of the subcircuit `lowmibq`, in order.
 | Load capacitance on vo | | 2 | 10 | pF |
 
 The current drawn from vcm is from schematic operating points at 1.0 V, tt and at 0.95 V, slow
-(design notes, f0 against the supply). At fast the pin draws more than 1.8 uA, a current that no
-run of the project has measured.
+(design notes, f0 against the supply). At fast the pin draws more than 1.8 uA, as a run outside
+the project's records found; no run of the project measures it.
 
 ## Electrical characteristics
 
@@ -264,7 +264,8 @@ stacks leave saturation at Iset 8 uA and 0.95 V. At code 2 the drift reaches +1.
 
 These figures leave out the junctions to the substrate of the pseudo-resistor stacks' inner and
 input-end n-wells, which no netlist carries (the 'tool:' row inner_well_junctions in
-signoff/pending). With those junctions the drift at fast fails the ±2 % of track_drift.
+signoff/pending). With those junctions the drift at fast fails the ±2 % of track_drift, as a run
+outside the project's records found; no run of the project has put them in the tracked filter.
 
 ![f0 against temperature, tracked and on fixed Iset](img/track.png)
 
